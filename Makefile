@@ -1,0 +1,37 @@
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/dac8.toml
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all build signoff test unit sizing zout-hand clean
+
+all: build
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	touch $(PYTHON)
+
+build: $(PYTHON)
+	$(PYTHON) -m pocketarray.build
+
+sizing: $(PYTHON)
+	$(PYTHON) -m pocketarray.sizing --write designs/dac8.toml
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
+
+zout-hand: build
+	rm -rf build/design/zout_hand && mkdir -p build/design/zout_hand
+	cp benches/zout_hand.sp build/netlist/unit_cell.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/zout_hand/
+	cd build/design/zout_hand && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b zout_hand.sp | grep -E '^[a-z_]+ = '
+
+test: unit signoff
+
+clean:
+	rm -rf build

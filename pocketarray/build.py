@@ -1,0 +1,45 @@
+import argparse
+import sys
+
+from . import design as design_file
+from .cells import unit_cell
+from .netlist import render
+from .tech.sg13g2 import devices as kit_devices
+from .tech.sg13g2.export import export
+
+CELLS = {"unit_cell": unit_cell}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pocketarray.build")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("--design", default=str(design_file.DESIGN_FILE))
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(unknown)}")
+
+    params = design_file.load(args.design)
+    unit = design_file.unit(params)
+    build = design_file.BUILD
+
+    # DEVICES FROM THE KIT'S PCELLS
+    requests = []
+    for cell in args.cells:
+        requests += list(CELLS[cell].devices(unit).values())
+    report = kit_devices.draw(requests, build / "devices")
+    templates = kit_devices.templates(report)
+
+    # LAYOUTS AND NETLISTS
+    for cell in args.cells:
+        module = CELLS[cell]
+        drawn = module.generate(unit, templates)
+        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=[build / "devices" / "devices.gds"])
+        box = layout.cell(cell).dbbox()
+        print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
+        render(cell, params, build / "netlist")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

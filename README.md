@@ -1,0 +1,44 @@
+# pocketarray
+
+pocketarray is a Python library of laygo2 layout primitives for IHP SG13G2: matched PMOS current-source arrays, switch pairs, mirrors, dummy rings and guard rings, and the blocks built from them. The aim is least area at a stated accuracy. The first block, dac8, is an 8-bit 4 + 4 segmented current-steering DAC with cascode PMOS unit cells, split and spread unary sources and a Q2 random-walk switching order, scaled down from the segmented DAC paper so that an analog-computing chip can use it as a weight or bias DAC.
+
+Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and merged by klayout.db. Schematics are jinja2 templates rendered from `designs/dac8.toml`, apart from the layout generators. Testbenches are ngspice decks in `benches/`.
+
+## What is built
+
+| part | state |
+|---|---|
+| laygo2 technology for SG13G2 (`pocketarray/tech/sg13g2`) | layer map, placement grid, routing grids on Metal1 to Metal4, via cells, sg13_hv_pmos and ntap1 templates from the kit's PCells |
+| unit-cell sizing (`pocketarray/sizing.py`) | from the kit's mismatch constants and an ngspice DC run; the Monte Carlo check is not built yet |
+| unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
+| everything else of dac8 | not built yet, see `signoff/pending` |
+
+## Commands
+
+Two commands do everything on a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout and netlist of dac8 from source and signs it off |
+| `make test` | runs the unit tests, then the build and the whole sign-off run |
+
+`make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+
+`make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`. `make zout-hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine. Its configuration is `signoff/dac8.toml`, which includes the locked specification `signoff/dac8.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not yet built or met. CI (`.ci/run`) runs `make test` and prints that list last. No release is cut while it holds a row.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `pocketarray/tech/sg13g2` | laygo2 technology, PCell devices, GDS export |
+| `pocketarray/cells` | cell generators (unit_cell) |
+| `designs` | design parameters |
+| `templates` | jinja2 schematics |
+| `benches` | ngspice testbenches |
+| `signoff` | sign-off configuration, locked limits, pending list |
+| `doc` | design notes and the design review table |
+| `tests` | unit tests; `tests/cases` holds own inputs, `tests/faults` the planted-fault patches |
