@@ -3,8 +3,9 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin, Rect
 
 from ..design import um_text
+from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.layers import drawing, pin as pin_layer
-from ..tech.sg13g2.technology import PITCH, RESOLUTION, placement_grid, routing_grid
+from ..tech.sg13g2.technology import RESOLUTION, placement_grid, routing_grid, track_width
 
 NAME = "unit_cell"
 PORTS = ["D", "VB", "VCAS", "VDDA"]
@@ -24,8 +25,9 @@ WELL_REACH = 620  # NWell round an ntap inside ThickGateOx
 POLY_PAD = 300
 CONTACT = 160
 
+DRAIN_GAP = 105  # half the Metal2 space, so drains of a column stay apart
+
 # PMOS pcell geometry, from its drawing at ng = 1
-SD_LENGTH = 300  # contacted diffusion at each end
 GATE_OFFSET = 340  # active start to gate
 STRIP_OVERLAP = 300  # Mcas source shares the Mcs drain diffusion
 
@@ -74,7 +76,7 @@ def add_pin(design, name, layer, x0, y0, x1, y1):
 def generate(unit, templates, name=NAME):
     """Draw the cascode unit cell: Mcs and Mcas in one active strip along x, ntap strip below."""
     parts = devices(unit)
-    by_role = {role: templates[device_key(kind, params)] for role, (kind, params) in parts.items()}
+    by_role = {role: templates[device_name(kind, params)] for role, (kind, params) in parts.items()}
     width, height = size(unit)
     w = round(unit["w_um"] * 1000)
     l_source = round(unit["l_um"] * 1000)
@@ -120,12 +122,12 @@ def generate(unit, templates, name=NAME):
     (d_x0, d_y0), (d_x1, d_y1) = cascode.pins["D"].bbox
     d_x = (d_x0 + d_x1) // 2
     d_y = (d_y0 + d_y1) // 2
-    strip_end = 105 + 145
-    wires = routing_grid("Metal2", "Metal1", [d_x], [strip_end, d_y, height - strip_end],
-                         x_period=width, y_period=height, name="unit_drain")
+    end = DRAIN_GAP + track_width("Metal2") // 2
+    wires = routing_grid("Metal2", "Metal1", [d_x], [end, d_y, height - end], x_period=width, y_period=height,
+                         name="unit_drain")
     design.route(grid=wires, mn=[[0, 0], [0, 2]])
     design.via(grid=wires, mn=[0, 1])
-    add_pin(design, "D", "Metal2", d_x - 100, strip_end, d_x + 100, height - strip_end)
+    add_pin(design, "D", "Metal2", d_x - 100, DRAIN_GAP, d_x + 100, height - DRAIN_GAP)
 
     # WELL AND OXIDE OVER THE WHOLE CELL
     # They reach WELL_REACH past the tap, as NW.e1 asks of a lone cell; abutted units overlap
@@ -136,7 +138,3 @@ def generate(unit, templates, name=NAME):
     rect(design, "ThickGateOx", -reach_x, -reach_y, width + reach_x, height)
     return design
 
-
-def device_key(kind, params):
-    from ..tech.sg13g2.devices import device_name
-    return device_name(kind, params)

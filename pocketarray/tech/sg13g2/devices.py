@@ -82,7 +82,6 @@ def klayout_environment():
         raise DeviceError("klayout is not on PATH")
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(tech)
-    env["KLAYOUT_HOME"] = env.get("KLAYOUT_HOME") or str(Path(env.get("TMPDIR", "/tmp")))
     return env
 
 

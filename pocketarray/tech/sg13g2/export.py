@@ -84,8 +84,8 @@ def export(design, path, merged=(), extra=None):
     # PINS AND LABELS
     for pin in design.pins.values():
         name, _ = pin.layer
-        box = rect_box(pin) if hasattr(pin, "hextension") else kdb.Box(*[int(v) for v in np.ravel(pin.bbox)])
-        index = layout.layer(gds([name, "pin"])[0], gds([name, "pin"])[1])
+        box = kdb.Box(*[int(v) for v in np.ravel(pin.bbox)])
+        index = layout.layer(*gds([name, "pin"]))
         top.shapes(index).insert(box)
         top.shapes(index).insert(kdb.Text(pin.netname, kdb.Trans(box.center().x, box.center().y)))
 

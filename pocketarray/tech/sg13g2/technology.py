@@ -16,17 +16,24 @@ WIRE = {
     "Metal4": {"width": 200, "space": 210},
     "Metal5": {"width": 200, "space": 210},
 }
-PITCH = 420  # one track of Metal2 to Metal5, and a legal Metal1 pitch too
+PITCH = 500  # a track of routed width plus the Metal2 to Metal5 space
 
 # VIA CELLS
 # Cut size and the enclosure of the metal below and above, all sides alike so a via fits any direction.
+VIA_SIZE = 190
+VIA_MARGIN = 50
 VIAS = {
-    "via1": {"cut": "Via1", "size": 190, "below": ("Metal1", 50), "above": ("Metal2", 50)},
-    "via2": {"cut": "Via2", "size": 190, "below": ("Metal2", 50), "above": ("Metal3", 50)},
-    "via3": {"cut": "Via3", "size": 190, "below": ("Metal3", 50), "above": ("Metal4", 50)},
-    "via4": {"cut": "Via4", "size": 190, "below": ("Metal4", 50), "above": ("Metal5", 50)},
+    "via1": {"cut": "Via1", "size": VIA_SIZE, "below": ("Metal1", VIA_MARGIN), "above": ("Metal2", VIA_MARGIN)},
+    "via2": {"cut": "Via2", "size": VIA_SIZE, "below": ("Metal2", VIA_MARGIN), "above": ("Metal3", VIA_MARGIN)},
+    "via3": {"cut": "Via3", "size": VIA_SIZE, "below": ("Metal3", VIA_MARGIN), "above": ("Metal4", VIA_MARGIN)},
+    "via4": {"cut": "Via4", "size": VIA_SIZE, "below": ("Metal4", VIA_MARGIN), "above": ("Metal5", VIA_MARGIN)},
 }
 CONTACT = {"cut": "Cont", "size": 160}
+
+
+def track_width(metal):
+    """Width of a routed track, wide enough to enclose a via cut with the via cells' margin."""
+    return max(WIRE[metal]["width"], VIA_SIZE + 2 * VIA_MARGIN)
 
 
 def via_shapes(name):
@@ -61,7 +68,6 @@ def routing_grid(vertical, horizontal, x_tracks, y_tracks, x_period=None, y_peri
     lower = int(metals[0][-1])
     if int(metals[1][-1]) != lower + 1:
         raise ValueError(f"a routing grid joins neighbouring metals, not {vertical} and {horizontal}")
-    via = VIAS[f"via{lower}"]
     x_tracks = list(x_tracks)
     y_tracks = list(y_tracks)
     x_period = x_period or x_tracks[-1] + PITCH
@@ -69,8 +75,8 @@ def routing_grid(vertical, horizontal, x_tracks, y_tracks, x_period=None, y_peri
     gv = OneDimGrid(name=f"{vertical}_x", scope=[0, x_period], elements=x_tracks)
     gh = OneDimGrid(name=f"{horizontal}_y", scope=[0, y_period], elements=y_tracks)
     template = via_template(f"via{lower}")
-    v_width = max(WIRE[vertical]["width"], via["size"] + 2 * 50)
-    h_width = max(WIRE[horizontal]["width"], via["size"] + 2 * 50)
+    v_width = track_width(vertical)
+    h_width = track_width(horizontal)
     nx, ny = len(x_tracks), len(y_tracks)
     return RoutingGrid(
         name=name or f"routing_{vertical}_{horizontal}",
@@ -92,7 +98,7 @@ def routing_grid(vertical, horizontal, x_tracks, y_tracks, x_period=None, y_peri
 
 
 def standard_grids():
-    """Plain track grids of the technology: Metal1 to Metal3 on the 420 nm pitch."""
+    """Plain track grids of the technology, Metal1 to Metal4 on one pitch."""
     return {
         "placement": placement_grid(),
         "routing_12": routing_grid("Metal1", "Metal2", [0], [0]),
