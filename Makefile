@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build signoff test unit sizing zout-hand clean
+.PHONY: all build signoff test unit sizing clean
 
 all: build
 
@@ -26,10 +26,11 @@ signoff: build
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-zout-hand: build
-	rm -rf build/design/zout_hand && mkdir -p build/design/zout_hand
-	cp benches/zout_hand.sp build/netlist/unit_cell.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/zout_hand/
-	cd build/design/zout_hand && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b zout_hand.sp | grep -E '^[a-z_]+ = '
+# Design-time decks outside sign-off, on the schematics: make design-zout_hand
+design-%: build
+	rm -rf build/design/$* && mkdir -p build/design/$*
+	cp benches/$*.sp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
+	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z_()]+ = '
 
 test: unit signoff
 

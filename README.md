@@ -24,7 +24,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`. `make zout-hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
+`make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
 
 ## Sign-off
 
