@@ -81,7 +81,7 @@ The zout testbench (``benches/zout.sp``) mirrors an ideal 4 uA into the extracte
 
 The limit is 100 Mohm. The planted fault (``tests/faults/cascode_short.patch``) joins the drain of Mcas to its source in the layout generator and the schematic alike, so LVS still matches and only the testbench sees it. The cell then falls to the output resistance of Mcs alone, under the limit at every corner.
 
-The tt figure was compared once with a hand calculation from the operating point of the schematic (``make zout-hand`` at commit ed4cb8e). With gm = 25.3 uS and gmb = 8.2 uS for Mcas, ro = 2.21 Mohm for Mcas and ro = 24.2 Mohm for Mcs, the bare gm ro^2 product gives 1.35 Gohm, and the full expression ro1 + ro2 + (gm + gmb) ro2 ro1 gives 1.817 Gohm. The bench gives 1.815 Gohm on the same schematic, so the two agree within 0.2 %. The body effect of the cascode, whose source sits about 0.9 V below its NWell, makes up most of the gap between the bare product and the bench.
+The tt figure was compared once with a hand calculation from the operating point of the schematic (``make design-zout_hand`` at commit b1056aa). With gm = 25.3 uS and gmb = 8.2 uS for Mcas, ro = 2.21 Mohm for Mcas and ro = 24.2 Mohm for Mcs, the bare gm ro^2 product gives 1.35 Gohm, and the full expression ro1 + ro2 + (gm + gmb) ro2 ro1 gives 1.817 Gohm. The bench gives 1.815 Gohm on the same schematic, so the two agree within 0.2 %. The body effect of the cascode, whose source sits about 0.9 V below its NWell, makes up most of the gap between the bare product and the bench.
 
 Crossings
 ---------
