@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build signoff test unit sizing clean
+.PHONY: all build map check-layout signoff test unit sizing clean
 
 all: build
 
@@ -15,6 +15,13 @@ $(PYTHON): pyproject.toml
 
 build: $(PYTHON)
 	$(PYTHON) -m pocketarray.build
+
+# Regenerates the committed unit map of dac8_array from pocketarray/sequence.py
+map: $(PYTHON)
+	$(PYTHON) -m pocketarray.sequence --write designs/dac8_map.txt
+
+check-layout: build
+	$(PYTHON) -m pocketarray.check.layout build/gds/dac8_array.gds
 
 sizing: $(PYTHON)
 	$(PYTHON) -m pocketarray.sizing --write designs/dac8.toml
@@ -32,7 +39,7 @@ design-%: build
 	cp benches/$*.sp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
 	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z_()]+ = '
 
-test: unit signoff
+test: unit check-layout signoff
 
 clean:
 	rm -rf build

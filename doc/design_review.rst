@@ -34,14 +34,17 @@ Findings on the dac8 plan
        reaching the drawn array.
      - Critical
      - sequence.py generates the whole 18 x 18 site map. The fault patch
-       returns the unsplit row map (0.54 LSB linear, 0.58 LSB with both
-       gradients), and its build regenerates the map and the array. The
-       gradient peak is taken over the 16 x 16 active units. The margin is
-       thin, and the gradient model is left as it is.
-     - Not built yet. Planned are unit tests of the maps at gradient 0.008
-       (unsplit row map over 0.5 LSB, searched map under 0.1 LSB, sequential
-       split near 0.28 LSB) and the row-sequential [[fault]] entry, which
-       must fail spec:inl_gradient.
+       returns the unsplit row map, and its build (``make map build``)
+       regenerates the committed table and the array. The gradient peak is
+       taken over the 16 x 16 active units. The margin is thin, and the
+       gradient model is left as it is.
+     - ``tests/test_sequence.py`` (unsplit row map over 0.5 LSB, searched
+       map under 0.1 LSB, sequential split near 0.28 LSB) and the
+       row_sequential [[fault]], which read 0.542 LSB against the 0.5 LSB
+       limit of spec:inl_gradient. The architecture's first estimate of 0.58 LSB
+       with both gradients came out at 0.288 LSB in our model, so the fault
+       is caught through the linear gradient alone (switching order and
+       gradient study).
    * - R2
      - unit_cell is checked alone for the zout bench but had no NWell tie.
        LU.a of the kit's deck wants every P+ active within 20 um of a tie,
@@ -53,8 +56,8 @@ Findings on the dac8 plan
        abutted units form tie rows. The reference units of the bias cell are
        the same cell.
      - ``signoff run signoff/dac8.toml``, DRC (LU.a included) and LVS on
-       unit_cell. The bias cell and dac8_array are not built yet, so their
-       DRC and LVS are not run.
+       unit_cell and dac8_array. The bias cell is not built yet, so its DRC
+       and LVS are not run.
    * - R3
      - A crossing below VDDA/2 is too high. The switch stops conducting once
        its gate passes SW - \|Vth,sw\|, about 0.2 to 0.3 V at the slow
@@ -85,7 +88,9 @@ Findings on the dac8 plan
        8,200 um2.
      - Not built yet. Planned is a unit test of the floorplan code, which
        prints the width and height of every part, and the area_um2 of the
-       first drawn dac8_core.
+       first drawn dac8_core. The drawn dac8_array is 71.36 um wide, as
+       planned, but 72.80 um tall against the planned 36 um, because the
+       unit pitch is 3.59 um in y (current-source array note).
    * - R5
      - At W = 1 um the unit column pitch is about 1.5 um, so a doubled 2 um
        device overlaps the next column and merges diffusions. LVS fails and
@@ -137,8 +142,10 @@ Findings on the dac8 plan
        plan allowed four.
      - Minor
      - The unit row pitch has room for six Metal3 source tracks plus VDDA.
-     - Not built yet. Planned are the generator's count of the tracks in
-       every row and DRC and LVS of dac8_array.
+     - The array generator counts the source nets of every row and stops
+       past six (``tests/test_dac8_array.py``, a row of seven fails), and
+       dac8_array is clean in DRC and LVS in ``signoff run
+       signoff/dac8.toml``. The committed map puts six nets on one row.
 
 Cases on Release 0.2
 --------------------

@@ -2,42 +2,56 @@ import argparse
 import sys
 
 from . import design as design_file
-from .cells import unit_cell
+from . import sequence
+from .cells import dac8_array, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
 
-CELLS = {"unit_cell": unit_cell}
+# in build order: a cell comes after the cells it places
+CELLS = {"unit_cell": unit_cell, "dac8_array": dac8_array}
+NEEDS = {"dac8_array": ["unit_cell"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pocketarray.build")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--design", default=str(design_file.DESIGN_FILE))
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in CELLS]
     if unknown:
         parser.error(f"unknown cells: {', '.join(unknown)}")
+    wanted = set(args.cells)
+    for cell in args.cells:
+        wanted.update(NEEDS.get(cell, []))
+    cells = [cell for cell in CELLS if cell in wanted]
 
     params = design_file.load(args.design)
     unit = design_file.unit(params)
     build = design_file.BUILD
 
+    # MAP AS GENERATED, FOR THE COMPARISON WITH THE COMMITTED TABLE
+    (build / "map").mkdir(parents=True, exist_ok=True)
+    sequence.write_table(sequence.chosen(), build / "map" / "dac8_map.txt")
+
     # DEVICES FROM THE KIT'S PCELLS
     requests = []
-    for cell in args.cells:
+    for cell in cells:
         requests += list(CELLS[cell].devices(unit).values())
     report = kit_devices.draw(requests, build / "devices")
     templates = kit_devices.templates(report)
 
     # LAYOUTS AND NETLISTS
-    for cell in args.cells:
+    for cell in cells:
         module = CELLS[cell]
         drawn = module.generate(unit, templates)
-        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=[build / "devices" / "devices.gds"])
+        merged = module.merged(build) if hasattr(module, "merged") else [build / "devices" / "devices.gds"]
+        extra = module.extra(unit) if hasattr(module, "extra") else None
+        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=merged, extra=extra)
         box = layout.cell(cell).dbbox()
         print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
-        render(cell, params, build / "netlist")
+        context = module.context(params) if hasattr(module, "context") else {}
+        render(cell, {**params, **context}, build / "netlist")
     return 0
 
 

@@ -83,5 +83,7 @@ def test_fault_patches_apply(tmp_path):
     for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
         copy = tmp_path / patch.stem
         shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".venv", "build", ".git"))
-        run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+        run = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
         assert run.returncode == 0, run.stdout + run.stderr
+        assert "offset" not in run.stdout, f"{patch.name} applies only at an offset: {run.stdout}"
