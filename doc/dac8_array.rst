@@ -36,7 +36,7 @@ Layout
 - An ntap ring to VDDA sits 1.4 um outside the units, inside the common NWell and ThickGateOx, which reach 0.62 um past it. A ptap ring to VSS sits 1 um outside the well. Both rings are drawn by ``pocketarray/primitives/guard_ring.py`` with klayout.db, 0.52 um wide, with one row of contacts.
 - A label with the site's source name is written on TEXT (63/0) at the centre of every unit. The gradient bench reads the map back from these labels.
 
-The generator prints the size of the array with its rings: 71.36 um wide and 72.80 um tall, 5,195 um2 (``make build`` and ``signoff run signoff/dac8.toml`` at the commit that added this note). That is taller than the 36 um of the area plan in the architecture (Layout technique), because the unit pitch came out at 3.59 um in y once the unit cell carried its own tie strip and two gate rails. The width is close to the plan's 70 um.
+The generator prints the size of the array with its rings: 71.36 um wide and 72.80 um tall, 5,195 um2 (``make test`` at commit ca211de). That is taller than the 36 um of the area plan in the architecture (Layout technique), because the unit pitch came out at 3.59 um in y once the unit cell carried its own tie strip and two gate rails. The width is close to the plan's 70 um.
 
 Checks
 ------
@@ -55,7 +55,7 @@ Checks
    * - ``tests/test_dac8_array.py``
      - size worked out by hand, labels and unit origins against the map, Metal4 pins, the track count limit, schematic ports and drain counts
 
-The gradient bench printed inl_lsb = 0.0568 in the sign-off run at the commit that added this note. The planted faults of this block are the row-sequential map (``tests/faults/row_sequential.patch``, read 0.542 LSB, caught by inl_gradient) and a missing ptap ring (``tests/faults/missing_ring.patch``, caught by ``make check-layout`` with "guard ring open: ptap").
+The gradient bench printed inl_lsb = 0.0568 in the sign-off run of ``make test`` at commit ca211de. The planted faults of this block are the row-sequential map (``tests/faults/row_sequential.patch``, read 0.542 LSB, caught by inl_gradient) and a missing ptap ring (``tests/faults/missing_ring.patch``, caught by ``make check-layout`` with "guard ring open: ptap").
 
 Known limits of the checks:
 

@@ -131,5 +131,5 @@ estimates (0.54, 0.28 and 0.07 LSB) compare with 0.542, 0.280 and 0.057 LSB.
 
 The figures and the plot come from ``.venv/bin/python -m pocketarray.sequence
 --study`` and ``.venv/bin/python -m pocketarray.sequence --plot
-doc/sequence_study.png``, run at commit bbe4492 with the uncommitted work of
-this change in the working tree.
+doc/sequence_study.png``, run at commit ca211de on a clean working tree. The
+plot file written there is byte for byte the committed one.
