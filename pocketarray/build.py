@@ -45,13 +45,10 @@ def main(argv=None):
     for cell in cells:
         module = CELLS[cell]
         drawn = module.generate(unit, templates)
-        merged = module.merged(build) if hasattr(module, "merged") else [build / "devices" / "devices.gds"]
-        extra = module.extra(unit) if hasattr(module, "extra") else None
-        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=merged, extra=extra)
+        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=module.merged(build), extra=module.extra(unit))
         box = layout.cell(cell).dbbox()
         print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
-        context = module.context(params) if hasattr(module, "context") else {}
-        render(cell, {**params, **context}, build / "netlist")
+        render(cell, {**params, **module.context(params)}, build / "netlist")
     return 0
 
 

@@ -1,14 +1,15 @@
 import klayout.db as kdb
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Rect, Text
+from laygo2.object.physical import Instance, Text
 
 from .. import sequence
 from ..design import BUILD, ROOT
 from ..primitives import guard_ring
-from ..tech.sg13g2.layers import drawing, gds, pin as pin_layer
+from ..tech.sg13g2.layers import drawing, gds
 from ..tech.sg13g2.technology import PITCH, VIA_LIBRARY, track_width
 from . import unit_cell
+from .unit_cell import add_pin, rect
 
 NAME = "dac8_array"
 PORTS = ["VDDA", "VSS", "VB", "VCAS"] + sequence.SOURCES
@@ -98,17 +99,9 @@ def bus_x(index, width):
     return x - x % 10
 
 
-def rect(design, layer, x0, y0, x1, y1):
-    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=drawing(layer)))
-
-
 def via(design, name, x, y):
     design.append(Instance(xy=np.array([x, y]), libname=VIA_LIBRARY, cellname=name,
                            name=f"{name}_{len(design.instances)}"))
-
-
-def add_pin(design, name, layer, x0, y0, x1, y1):
-    design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=pin_layer(layer), netname=name, name=name))
 
 
 def rings(unit, grid):
@@ -147,7 +140,7 @@ def generate(unit, templates, name=NAME, grid=None, unit_layout=None):
             x, y = col * px, row * py
             design.append(Instance(xy=np.array([x, y]), libname=LIBRARY, cellname=unit_cell.NAME,
                                    name=f"XU_{row}_{col}"))
-            design.append(Text(xy=np.array([x + px // 2, y + py // 2]), layer=["TEXT", "drawing"],
+            design.append(Text(xy=np.array([x + px // 2, y + py // 2]), layer=drawing("TEXT"),
                                text=grid[row][col], name=f"label_{row}_{col}"))
             if grid[row][col] not in sequence.SOURCES:
                 via(design, "via1", x + d_x, y + vdda_y)
@@ -199,10 +192,10 @@ def extra(unit, grid=None):
     grid = grid if grid is not None else load_map()
     boxes = rings(unit, grid)
 
-    def extra(layout, cell):
+    def draw(layout, cell):
         guard_ring.draw(layout, cell, boxes["ntap"], "ntap", "VDDA")
         for layer in ("NWell", "ThickGateOx"):
             cell.shapes(layout.layer(*gds(drawing(layer)))).insert(kdb.Box(*boxes["well"]))
         guard_ring.draw(layout, cell, boxes["ptap"], "ptap", "VSS")
 
-    return extra
+    return draw

@@ -41,6 +41,18 @@ def devices(unit):
     }
 
 
+def merged(build):
+    return [build / "devices" / "devices.gds"]
+
+
+def extra(unit):
+    return None
+
+
+def context(params):
+    return {}
+
+
 def strip_length(unit):
     source = round(unit["l_um"] * 1000) + 2 * GATE_OFFSET
     cascode = round(unit["l_cas_um"] * 1000) + 2 * GATE_OFFSET

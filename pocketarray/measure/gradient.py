@@ -11,9 +11,10 @@ import klayout.db as db
 
 from .. import design as design_file
 from .. import sequence
+from ..tech.sg13g2.layers import drawing, gds
 
 TOP_CELL = "dac8_array"
-LABEL_LAYER = (63, 0)  # TEXT
+LABEL_LAYER = gds(drawing("TEXT"))
 DEVICE = "sg13_hv_pmos"
 GATE_NET = "VCAS"
 SUPPLY_NET = "VDDA"
