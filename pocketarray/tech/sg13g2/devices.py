@@ -98,7 +98,13 @@ def draw(requests, folder):
     for stale in ("devices.gds", "devices.json"):
         (folder / stale).unlink(missing_ok=True)
     command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"request={request_path}", "-rd", f"out={folder}"]
-    run = subprocess.run(command, env=klayout_environment(), capture_output=True, text=True, timeout=600)
+    # The kit's PCell library writes preprocessed modules under a fixed name in the temporary folder
+    # and deletes them after loading, so parallel builds must not share that folder.
+    environment = klayout_environment()
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(scratch)
+    run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
     if run.returncode != 0 or not (folder / "devices.json").exists():
         raise DeviceError(f"klayout could not draw the devices:\n{run.stdout}\n{run.stderr}")
     report = json.loads((folder / "devices.json").read_text())
