@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build map check-layout signoff test unit sizing clean
+.PHONY: all build map check-layout signoff test unit sizing sizing-mc clean
 
 all: build
 
@@ -25,6 +25,10 @@ check-layout: build
 
 sizing: $(PYTHON)
 	$(PYTHON) -m pocketarray.sizing --write designs/dac8.toml
+
+# Monte Carlo of one unit cell at tt against the predicted sigma
+sizing-mc: $(PYTHON)
+	$(PYTHON) -m pocketarray.sizing --monte-carlo
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
