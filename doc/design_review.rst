@@ -7,11 +7,12 @@ design work, and the findings are set out in Design review of the dac8 plan,
 Findings. We keep each finding here with its severity, the change made to the
 plan and the test or run that must show the fault gone.
 
-Only the foundation is being built so far: the laygo2 technology, the
-unit-cell sizing as code, the cascode unit_cell with an ntap tie strip along
-one edge, its zout testbench at tt, slow and fast, sign-off DRC, LVS and
-extraction of unit_cell, and the planted cascode short. A test that belongs to
-a later part is named below as planned and is not built yet.
+Built so far are the laygo2 technology, the unit-cell sizing with its Monte
+Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
+its zout testbench, and dac8_array with its unit map, gradient and static
+testbenches and own layout check, all through sign-off DRC, LVS and
+extraction, with four planted faults. A test that belongs to a later part is
+named below as planned and is not built yet.
 
 Findings on the dac8 plan
 -------------------------
@@ -97,11 +98,15 @@ Findings on the dac8 plan
        the static bench stops with two sources on one net, which is a crash
        and not a catch.
      - Major
-     - The fault patch also widens the column pitch of the whole array in
-       the fault copy. The design keeps its pitch, because a design is never
-       made weaker to catch a fault.
-     - Not built yet. Planned is the doubled-W [[fault]] entry, in whose copy
-       LVS of dac8_array still matches and spec:dnl fails at about 4 LSB.
+     - The fault patch also widens the pitch of the whole array in the fault
+       copy. The drawn unit has its W along y, so it is the row pitch that
+       grows, from 3.59 um to 4.62 um. The design keeps its pitch, because a
+       design is never made weaker to catch a fault.
+     - The doubled_quad [[fault]] (``tests/faults/doubled_quad.patch``). In
+       its copy LVS of dac8_array matches, and spec:dnl failed with 3.32 to
+       3.84 LSB over 90 samples (sign-off run at commit f5ca5d4). The doubled
+       units carry 1.93 times the unit current, so the DNL is below the
+       planned 4 LSB (Current-source array, Static testbench).
    * - R6
      - VDDA and VDDD each have their own 10 %. At ss, -40 C, 3.63 V and
        1.08 V the input pair has about 0.33 V of overdrive against the

@@ -30,29 +30,7 @@ The rails run the full width of the cell, so units placed side by side join thei
 Sizing
 ------
 
-``python -m pocketarray.sizing`` reads A_VT, A_beta, dW and dL of sg13_hv_pmos from the kit's mismatch library, takes the relative sigma that 8-bit INL needs from the INL yield formula of Van den Bosch et al. (1/96 at three sigma), and solves the gate area from the Pelgrom model at an overdrive of 0.7 V. The overdrive is taken as 2 I / gm from an ngspice DC sweep of the kit model, and W/L is scaled until the device carries 4 uA there. Mcas has the same W and the least L of the model, which gives it an overdrive of 0.31 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - quantity
-     - value
-   * - A_VT, A_beta (read from the kit)
-     - 4.5 mV um, 0.4 % um
-   * - dW, dL (read from the kit)
-     - 3 nm, 3 nm
-   * - sigma target
-     - 1.042 %
-   * - W, L of Mcs
-     - 1.03 um, 1.83 um
-   * - predicted sigma of one unit
-     - 1.036 %
-   * - current at 0.7 V overdrive
-     - 3.998 uA
-   * - W, L of Mcas
-     - 1.03 um, 0.40 um
-
-The prediction has not yet been compared with a Monte Carlo run of the unit cell, so the sizing row stays on the pending list.
+The W and L of Mcs and Mcas come from the sizing code, which reads the kit's mismatch constants and solves the gate area for the sigma that 8-bit INL needs. The method and its figures are given in the note Unit-cell sizing, together with the comparison of the predicted sigma with a Monte Carlo run of the unit cell.
 
 Output impedance
 ----------------

@@ -9,10 +9,10 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | part | state |
 |---|---|
 | laygo2 technology for SG13G2 (`pocketarray/tech/sg13g2`) | layer map, placement grid, routing grids on Metal1 to Metal4, via cells, sg13_hv_pmos and ntap1 templates from the kit's PCells |
-| unit-cell sizing (`pocketarray/sizing.py`) | from the kit's mismatch constants and an ngspice DC run; the Monte Carlo check is not built yet |
+| unit-cell sizing (`pocketarray/sizing.py`) | from the kit's mismatch constants and an ngspice DC run, checked against a Monte Carlo run of 200 unit cells (`make sizing-mc`) |
 | unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
-| dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, own layout check (`make check-layout`) |
+| dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
 ## Commands
@@ -26,7 +26,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
+`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and `make sizing-mc` compares its predicted sigma with a Monte Carlo run. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
 
 ## Sign-off
 
