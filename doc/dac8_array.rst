@@ -102,7 +102,7 @@ The same bench was run once outside CI at the crossings of the specification's r
 
 The source nets sit at a fixed 1.3 V in this bench. A unary channel puts its switch node nearer 1.55 V at full scale (Design review, R10), so the figures will be taken again with the switch-node voltage of the channel once the channel exists.
 
-The planted fault ``tests/faults/doubled_quad.patch`` draws the bottom-left quad of U8 (rows 1 and 2, columns 1 and 2, the dummy ring being row and column 0) as a second cell, unit_cell_wide, with Mcs and Mcas at 2.06 um, in the layout generator and the schematic alike. The doubled W does not fit the unit row, so every unit of the fault copy is drawn in the taller frame and the row pitch grows from 3.59 um to 4.62 um. LVS of the fault copy still matches. The wide units carry 1.93 times the unit current rather than 2, because of the width dependence of the kit model, so U8 carries about 19.7 units and the DNL at the step from 127 to 128 reads 3.64 LSB at tt without mismatch (``signoff sim signoff/dac8.toml static --corner tt --samples 0`` in a patched copy). In the sign-off run at commit f5ca5d4 it read 3.32 to 3.84 LSB over the 90 samples and was caught by spec:dnl.
+The planted fault ``tests/faults/doubled_quad.patch`` draws the bottom-left quad of U8 (rows 1 and 2, columns 1 and 2, the dummy ring being row and column 0) as a second cell, unit_cell_wide, with Mcs and Mcas at 2.06 um, in the layout generator and the schematic alike. The doubled W does not fit the unit row, so every unit of the fault copy is drawn in the taller frame and the row pitch grows from 3.59 um to 4.62 um. LVS of the fault copy still matches. The wide units carry 1.93 times the unit current rather than 2, because of the width dependence of the kit model, so U8 carries about 19.7 units and the DNL at the step from 127 to 128 reads 3.64 LSB at tt without mismatch (``signoff sim signoff/dac8.toml static --corner tt --samples 0`` in a copy of commit 9d00714 with the patch applied). In the sign-off run at commit f5ca5d4 it read 3.32 to 3.84 LSB over the 90 samples and was caught by spec:dnl.
 
 Checks
 ------
