@@ -5,12 +5,13 @@ from pocketarray.tech.sg13g2 import devices
 
 PMOS = ("sg13_hv_pmos", {"w": "1.03u", "l": "1.83u", "ng": "1"})
 TAP = ("ntap1", {"w": "3.29u", "l": "0.52u"})
+LV_PMOS = ("sg13_lv_pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"})
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
-    report = devices.draw([PMOS, TAP], folder)
+    report = devices.draw([PMOS, TAP, LV_PMOS], folder)
     layout = kdb.Layout()
     layout.read(str(folder / "devices.gds"))
     return report, devices.templates(report), layout
@@ -41,6 +42,20 @@ def test_pmos_template_matches_pcell(drawn):
     assert y1 - y0 == 1030
     (g0, _), (g1, _) = shapes(layout, name, 5, 0)[0]
     assert g1 - g0 == 1830
+
+
+def test_lv_pmos_pins_come_from_drawn_shapes(drawn):
+    # The lv pmos PCell draws no pin shapes, so S, D and G are its Metal1 strips and its poly.
+    _, templates, layout = drawn
+    name = devices.device_name(*LV_PMOS)
+    assert shapes(layout, name, 8, 2) == []
+    pins = templates[name].pins()
+    metal = shapes(layout, name, 8, 0)
+    assert len(metal) == 2
+    assert pins["S"].bbox.tolist() == metal[0]
+    assert pins["D"].bbox.tolist() == metal[1]
+    (g0, _), (g1, _) = pins["G"].bbox.tolist()
+    assert g1 - g0 == 130
 
 
 def test_tap_template_matches_pcell(drawn):

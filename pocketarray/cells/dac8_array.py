@@ -6,10 +6,10 @@ from laygo2.object.physical import Instance, Text
 from .. import sequence
 from ..design import BUILD, ROOT
 from ..primitives import guard_ring
+from ..tech.sg13g2.draw import add_pin, rect
 from ..tech.sg13g2.layers import drawing, gds
 from ..tech.sg13g2.technology import PITCH, VIA_LIBRARY, track_width
 from . import unit_cell
-from .unit_cell import add_pin, rect
 
 NAME = "dac8_array"
 PORTS = ["VDDA", "VSS", "VB", "VCAS"] + sequence.SOURCES

@@ -1,10 +1,8 @@
-import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Rect
 
 from ..design import um_text
 from ..tech.sg13g2.devices import device_name
-from ..tech.sg13g2.layers import drawing, pin as pin_layer
+from ..tech.sg13g2.draw import add_pin, rect, snap
 from ..tech.sg13g2.technology import RESOLUTION, placement_grid, routing_grid, track_width
 
 NAME = "unit_cell"
@@ -59,10 +57,6 @@ def strip_length(unit):
     return source + cascode - STRIP_OVERLAP
 
 
-def snap(value):
-    return int(-(-value // (2 * RESOLUTION)) * 2 * RESOLUTION)
-
-
 def size(unit):
     width = snap(strip_length(unit) + 2 * SIDE_MARGIN)
     active_bottom = TAP_BOTTOM + TAP_TO_ACTIVE
@@ -75,14 +69,6 @@ def size(unit):
 def tap_width(unit):
     width, _ = size(unit)
     return width - 2 * SIDE_MARGIN
-
-
-def rect(design, layer, x0, y0, x1, y1):
-    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=drawing(layer)))
-
-
-def add_pin(design, name, layer, x0, y0, x1, y1):
-    design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=pin_layer(layer), netname=name, name=name))
 
 
 def generate(unit, templates, name=NAME):

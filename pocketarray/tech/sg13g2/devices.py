@@ -136,6 +136,8 @@ def pin_names(entry):
         box = [[min(p["xy"][0][0] for p in metal), min(p["xy"][0][1] for p in metal)],
                [max(p["xy"][1][0] for p in metal), max(p["xy"][1][1] for p in metal)]]
         return {"TIE": ("Metal1", box)}
+    if not any(pin["layer"] == "Metal1" for pin in pins):
+        pins = entry.get("drawn", [])
     metal = sorted((pin for pin in pins if pin["layer"] == "Metal1"), key=lambda p: p["xy"][0][0])
     gates = [pin for pin in pins if pin["layer"] == "GatPoly"]
     if int(entry["params"]["ng"]) != 1 or len(metal) != 2 or len(gates) != 1:

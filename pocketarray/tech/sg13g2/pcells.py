@@ -7,6 +7,7 @@ import sys
 import pya
 
 PIN_LAYERS = {(5, 2): "GatPoly", (8, 2): "Metal1", (31, 2): "NWell"}
+DRAWN_LAYERS = {(5, 0): "GatPoly", (8, 0): "Metal1"}  # for PCells that draw no pin shapes (lv pmos)
 REPORTED_LAYERS = {(1, 0): "Activ", (5, 0): "GatPoly", (8, 0): "Metal1", (14, 0): "pSD",
                    (31, 0): "NWell", (32, 0): "nBuLay", (44, 0): "ThickGateOx"}
 
@@ -17,6 +18,7 @@ def box_list(box):
 
 def describe(layout, cell):
     pins = []
+    drawn = []
     layers = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -29,8 +31,12 @@ def describe(layout, cell):
         if key in PIN_LAYERS:
             for polygon in region.each():
                 pins.append({"layer": PIN_LAYERS[key], "xy": box_list(polygon.bbox())})
-    pins.sort(key=lambda pin: (pin["layer"], pin["xy"][0][0], pin["xy"][0][1]))
-    return {"bbox": box_list(cell.bbox()), "pins": pins, "layers": layers}
+        if key in DRAWN_LAYERS:
+            for polygon in region.each():
+                drawn.append({"layer": DRAWN_LAYERS[key], "xy": box_list(polygon.bbox())})
+    for shapes in (pins, drawn):
+        shapes.sort(key=lambda pin: (pin["layer"], pin["xy"][0][0], pin["xy"][0][1]))
+    return {"bbox": box_list(cell.bbox()), "pins": pins, "drawn": drawn, "layers": layers}
 
 
 def main():

@@ -1,0 +1,18 @@
+import numpy as np
+from laygo2.object.physical import Pin, Rect
+
+from .layers import drawing, pin as pin_layer
+from .technology import RESOLUTION
+
+
+def snap(value):
+    """Round up to an even number of grid steps, so a centred shape stays on the grid."""
+    return int(-(-value // (2 * RESOLUTION)) * 2 * RESOLUTION)
+
+
+def rect(design, layer, x0, y0, x1, y1):
+    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=drawing(layer)))
+
+
+def add_pin(design, name, layer, x0, y0, x1, y1):
+    design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=pin_layer(layer), netname=name, name=name))
