@@ -35,17 +35,25 @@ def main(argv=None):
     sequence.write_table(sequence.chosen(), build / "map" / "dac8_map.txt")
 
     # DEVICES FROM THE KIT'S PCELLS
+    # A cell module reads the [unit] section unless it names its own in SECTION.
+    def section(module):
+        name = getattr(module, "SECTION", "unit")
+        if name not in params:
+            raise design_file.DesignError(f"designs/dac8.toml has no [{name}] section")
+        return unit if name == "unit" else params[name]
+
     requests = []
     for cell in cells:
-        requests += list(CELLS[cell].devices(unit).values())
+        requests += list(CELLS[cell].devices(section(CELLS[cell])).values())
     report = kit_devices.draw(requests, build / "devices")
     templates = kit_devices.templates(report)
 
     # LAYOUTS AND NETLISTS
     for cell in cells:
         module = CELLS[cell]
-        drawn = module.generate(unit, templates)
-        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=module.merged(build), extra=module.extra(unit))
+        drawn = module.generate(section(module), templates)
+        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=module.merged(build),
+                        extra=module.extra(section(module)))
         box = layout.cell(cell).dbbox()
         print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
         render(cell, {**params, **module.context(params)}, build / "netlist")
