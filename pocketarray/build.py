@@ -3,14 +3,15 @@ import sys
 
 from . import design as design_file
 from . import sequence
-from .cells import dac8_array, unit_cell
+from .cells import dac8_array, latch, retimer, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
 
 # in build order: a cell comes after the cells it places
-CELLS = {"unit_cell": unit_cell, "dac8_array": dac8_array}
-NEEDS = {"dac8_array": ["unit_cell"]}
+CELLS = {"unit_cell": unit_cell, "dac8_array": dac8_array, "latch": latch, "retimer": retimer}
+NEEDS = {"dac8_array": ["unit_cell"], "latch": ["unit_cell", "dac8_array"],
+         "retimer": ["unit_cell", "dac8_array", "latch"]}
 
 
 def main(argv=None):
