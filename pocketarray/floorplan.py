@@ -9,6 +9,10 @@ ARRAY = "dac8_array"
 CHANNELS = len(sequence.SOURCES)
 GRID = 10  # nm; a pitch on this grid keeps every channel's centre on the 5 nm grid
 
+# The latch's plan needs at least this pitch. An array narrower than 19 such channels leaves the
+# matrix wider than the array, and every channel is drawn at this pitch.
+LEAST_PITCH = 3670
+
 # COLUMN TRACKS
 # Metal2 through-tracks of the channel column, offsets in nm from the centre of the pitch. A cell
 # that hands a signal to the cell above ends it on its top edge at one of these; the cell above
@@ -25,7 +29,8 @@ class FloorplanError(ValueError):
 
 
 def channel_pitch(array_layout=None):
-    """Width of one channel: the built dac8_array's bounding box over its source count, rounded down."""
+    """Width of one channel: the built dac8_array's bounding box over its source count, rounded down,
+    and no less than LEAST_PITCH."""
     path = Path(array_layout or BUILD / "gds" / f"{ARRAY}.gds")
     if not path.exists():
         raise FloorplanError(f"the channel pitch needs the built array, and {path} is missing")
@@ -43,7 +48,7 @@ def channel_pitch(array_layout=None):
     if width <= 0:
         raise FloorplanError(f"{ARRAY} in {path} is empty")
     pitch = width // CHANNELS
-    return pitch - pitch % GRID
+    return max(pitch - pitch % GRID, LEAST_PITCH)
 
 
 def column_tracks(pitch):

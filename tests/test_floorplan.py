@@ -20,6 +20,14 @@ def test_pitch_is_array_width_over_19_rounded_down(tmp_path):
     assert floorplan.channel_pitch(array_file(tmp_path / "c.gds", 19 * 3760 - 1)) == 3750
 
 
+def test_pitch_never_falls_below_the_least(tmp_path):
+    least = floorplan.LEAST_PITCH
+    assert floorplan.channel_pitch(array_file(tmp_path / "a.gds", 19 * (least + 10))) == least + 10
+    assert floorplan.channel_pitch(array_file(tmp_path / "b.gds", 19 * least)) == least
+    assert floorplan.channel_pitch(array_file(tmp_path / "c.gds", 19 * least - 1)) == least
+    assert floorplan.channel_pitch(array_file(tmp_path / "d.gds", 68260)) == least
+
+
 @pytest.mark.parametrize("make, words", [
     (lambda path: path / "missing.gds", "is missing"),
     (lambda path: array_file(path / "other.gds", 71360, name="unit_cell"), "has no cell dac8_array"),

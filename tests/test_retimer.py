@@ -114,11 +114,11 @@ def test_device_too_narrow_for_a_landing_is_refused(key):
 
 
 @pytest.mark.parametrize("pitch, words", [
-    (3660, "too near the rail strip"),  # left track at 1330, its landing 175 from the rail strip
+    (floorplan.LEAST_PITCH - 10, "too near the rail strip"),  # left track at 1330, its landing 175 from the rail strip
     (4200, "too near the X strap"),  # centre track at 2100, its landing 175 from the X strap
 ])
 def test_pitch_that_moves_the_tracks_off_the_strips_is_refused(pitch, words):
-    latch.plan(SECTION, 3670)
+    latch.plan(SECTION, floorplan.LEAST_PITCH)
     latch.plan(SECTION, 4190)
     with pytest.raises(latch.LatchError, match=words):
         latch.plan(SECTION, pitch)
