@@ -9,9 +9,10 @@ plan and the test or run that must show the fault gone.
 
 Built so far are the laygo2 technology, the unit-cell sizing with its Monte
 Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
-its zout testbench, and dac8_array with its unit map, gradient and static
-testbenches and own layout check, all through sign-off DRC, LVS and
-extraction, with four planted faults. A test that belongs to a later part is
+its zout testbench, dac8_array with its unit map, gradient and static
+testbenches and own layout check, and the first two stages of a channel,
+the retimer and the level shifter with their shifter testbench, all through
+sign-off DRC, LVS and extraction, with four planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
@@ -116,9 +117,13 @@ Findings on the dac8 plan
      - The split-supply crossings (ss at -40 C with 3.63 V and 1.08 V, ff at
        85 C with 2.97 V and 1.32 V) join the crossing list, and the level
        shifter is sized at the worse of them.
-     - Not built yet. Planned is the channel bench at those supplies
-       (``signoff sim`` with ``--at``), printing the flip and the delay from
-       CLK to the switch gates.
+     - The shifter bench on the extracted retimer and level_shifter at the
+       nine crossings (``signoff sim signoff/crossings.toml shifter`` at
+       commit 22c03ac). At ss, -40 C, 3.63 V and 1.08 V the shifter flips
+       fully, with delays of 1.706 ns rising and 1.004 ns falling from the
+       falling CLK edge, and at ff, 85 C, 2.97 V and 1.32 V with 0.819 ns
+       and 0.261 ns (Channel, Crossings). The channel bench will measure
+       the path on to the switch gates once the driver exists.
    * - R7
      - Half an LSB single-ended is 0.5 mV on about 2.3 pF, or about 1.15 fC,
        and 1 fF from a 1.2 V clock net injects more. The last exit from the

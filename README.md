@@ -8,11 +8,12 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 
 | part | state |
 |---|---|
-| laygo2 technology for SG13G2 (`pocketarray/tech/sg13g2`) | layer map, placement grid, routing grids on Metal1 to Metal4, via cells, sg13_hv_pmos and ntap1 templates from the kit's PCells |
+| laygo2 technology for SG13G2 (`pocketarray/tech/sg13g2`) | layer map, placement grid, routing grids on Metal1 to Metal4, via cells, drawing helpers, templates of the sg13_lv and sg13_hv MOS devices and taps from the kit's PCells |
 | unit-cell sizing (`pocketarray/sizing.py`) | from the kit's mismatch constants and an ngspice DC run, checked against a Monte Carlo run of 200 unit cells (`make sizing-mc`) |
 | unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
+| latch, retimer, level_shifter | first two stages of a channel at the 3.75 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
 ## Commands
@@ -37,9 +38,9 @@ The project needs the sign-off command `signoff`, installed on the machine. Its 
 | folder | contents |
 |---|---|
 | `pocketarray/tech/sg13g2` | laygo2 technology, PCell devices, GDS export |
-| `pocketarray/cells` | cell generators (unit_cell, dac8_array) |
-| `pocketarray/primitives` | guard rings |
-| `pocketarray/check`, `pocketarray/measure` | own layout check, the gradient bench |
+| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter) |
+| `pocketarray/primitives` | guard rings, tap strips |
+| `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static and shifter benches |
 | `designs` | design parameters |
 | `templates` | jinja2 schematics |
 | `benches` | ngspice testbenches |
