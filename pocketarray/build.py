@@ -60,14 +60,17 @@ def main(argv=None):
     templates = kit_devices.templates(report)
 
     # LAYOUTS AND NETLISTS
+    # A cell without merged, extra or context hooks merges the kit's devices alone and adds nothing.
     for cell in cells:
         module = CELLS[cell]
         drawn = module.generate(section(module), templates)
-        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=module.merged(build),
-                        extra=module.extra(section(module)))
+        merged = module.merged(build) if hasattr(module, "merged") else [build / "devices" / "devices.gds"]
+        extra = module.extra(section(module)) if hasattr(module, "extra") else None
+        layout = export(drawn, build / "gds" / f"{cell}.gds", merged=merged, extra=extra)
         box = layout.cell(cell).dbbox()
         print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
-        render(cell, {**params, **module.context(params)}, build / "netlist")
+        context = module.context(params) if hasattr(module, "context") else {}
+        render(cell, {**params, **context}, build / "netlist")
     return 0
 
 

@@ -74,18 +74,6 @@ def devices(section):
     }
 
 
-def merged(build):
-    return [build / "devices" / "devices.gds"]
-
-
-def extra(section):
-    return None
-
-
-def context(params):
-    return {}
-
-
 def plan(section, pitch=None):
     """Coordinates of the latch in nm, shared with the retimer that stacks two of them."""
     wn, wp, length = sizes(section)

@@ -79,18 +79,6 @@ def devices(section):
     }
 
 
-def merged(build):
-    return [build / "devices" / "devices.gds"]
-
-
-def extra(section):
-    return None
-
-
-def context(params):
-    return {}
-
-
 def active_length(length):
     return 2 * GATE_OFFSET + length
 

@@ -32,14 +32,6 @@ def merged(build):
     return [build / "gds" / f"{latch.NAME}.gds"]
 
 
-def extra(section):
-    return None
-
-
-def context(params):
-    return {}
-
-
 def size(section, pitch=None):
     layout = latch.plan(section, pitch)
     return layout["pitch"], 2 * layout["seam"]
