@@ -151,6 +151,8 @@ The tightest margin is the rising delay at the slow corner, 0.28 ns under the li
 
 The post script is compared with a second measurement in ``tests/test_lv_terminals.py``. On one sg13_lv device under a subcircuit with a ramped drain, it finds the same peak drain-to-gate voltage as ngspice's own max measure on the same run, within 0.1 mV.
 
+The planted fault ``tests/faults/halved_cascode.patch`` draws both cascodes at 2 um in place of 4 um, in the design file, so the layout and the schematic agree and LVS still matches. The weaker pull-down fights the loads for longer, and in a copy of commit 5f4480b with the patch applied the rising delay at the slow corner read 3.08 ns and the falling delay 2.05 ns (``signoff sim signoff/dac8.toml shifter``). In sign-off it is caught by shifter_delay_rise.
+
 Crossings
 ---------
 
@@ -250,7 +252,7 @@ Known limits
 ------------
 
 - The 10 fF output load stands for the driver, and the clock is ideal with 100 ps edges. The driver's real input and the clock buffer's edges will move the delays.
-- Signoff checks abutment only for row cells, so side-by-side copies of the column cells and the retimer under the shifter have not been run through DRC together. The edge margins were worked out by hand from the rules. The dac8_matrix of a later issue will be checked whole.
+- Signoff checks abutment only for row cells, so side-by-side copies of the column cells and the retimer under the shifter have not been run through DRC together. The edge margins follow from the rules as the generators write them, and the unit tests hold the pin positions and the well clearances, but no DRC run of abutted copies has been made. The dac8_matrix of a later issue will be checked whole.
 - The extracted shifter keeps each input device as two 1 um fingers, which LVS merges.
 - The ntap of the shifter and each cascode gate have one contact.
 - Antenna rules are not run by signoff.

@@ -12,7 +12,7 @@ Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
 its zout testbench, dac8_array with its unit map, gradient and static
 testbenches and own layout check, and the first two stages of a channel,
 the retimer and the level shifter with their shifter testbench, all through
-sign-off DRC, LVS and extraction, with four planted faults. A test that belongs to a later part is
+sign-off DRC, LVS and extraction, with five planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
