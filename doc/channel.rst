@@ -151,7 +151,7 @@ The tightest margin is the rising delay at the slow corner, 0.28 ns under the li
 
 The post script is compared with a second measurement in ``tests/test_lv_terminals.py``. On one sg13_lv device under a subcircuit with a ramped drain, it finds the same peak drain-to-gate voltage as ngspice's own max measure on the same run, within 0.1 mV.
 
-The planted fault ``tests/faults/halved_cascode.patch`` draws both cascodes at 2 um in place of 4 um, in the design file, so the layout and the schematic agree and LVS still matches. The weaker pull-down fights the loads for longer, and in a copy of commit 5f4480b with the patch applied the rising delay at the slow corner read 3.08 ns and the falling delay 2.05 ns (``signoff sim signoff/dac8.toml shifter``). In sign-off it is caught by shifter_delay_rise.
+The planted fault ``tests/faults/halved_cascode.patch`` draws both cascodes at 2 um in place of 4 um, in the design file, so the layout and the schematic agree and LVS still matches. The weaker pull-down fights the loads for longer. In the sign-off run at commit 076b54e (``make signoff``) its rising delay at the slow corner read 3.08 ns, and it was caught by shifter_delay_rise. The falling delay at that corner read 2.05 ns (``signoff sim signoff/dac8.toml shifter`` in a copy of commit 0db5f22 with the same change).
 
 Crossings
 ---------
