@@ -6,9 +6,9 @@ from laygo2.object.physical import Instance, Text
 from .. import sequence
 from ..design import BUILD, ROOT
 from ..primitives import guard_ring
-from ..tech.sg13g2.draw import add_pin, rect
+from ..tech.sg13g2.draw import add_pin, rect, via
 from ..tech.sg13g2.layers import drawing, gds
-from ..tech.sg13g2.technology import PITCH, VIA_LIBRARY, track_width
+from ..tech.sg13g2.technology import PITCH, track_width
 from . import unit_cell
 
 NAME = "dac8_array"
@@ -97,11 +97,6 @@ def bus_x(index, width):
     count = len(sequence.SOURCES)
     x = round((index + 0.5) * width / count)
     return x - x % 10
-
-
-def via(design, name, x, y):
-    design.append(Instance(xy=np.array([x, y]), libname=VIA_LIBRARY, cellname=name,
-                           name=f"{name}_{len(design.instances)}"))
 
 
 def rings(unit, grid):

@@ -1,13 +1,11 @@
-import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance
 
 from ..design import DesignError, um_text
 from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
-from ..tech.sg13g2.draw import add_pin, rect
-from ..tech.sg13g2.technology import RESOLUTION, VIA_LIBRARY, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
+from ..tech.sg13g2.draw import add_pin, rect, via
+from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
 
 NAME = "level_shifter"
 SECTION = "level_shifter"
@@ -127,11 +125,6 @@ def rows(sizes):
     y["height"] = y["well"][1] + WELL_EDGE
     y["vdda"] = (y["gate_via"] + VIA_HALF + METAL_SPACE, y["height"] - EDGE_METAL)
     return y
-
-
-def via(design, name, x, y):
-    design.append(Instance(xy=np.array([x, y]), libname=VIA_LIBRARY, cellname=name,
-                           name=f"{name}_{len(design.instances)}"))
 
 
 def box(instance, pin):

@@ -1,8 +1,8 @@
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Instance, Pin, Rect
 
 from .layers import drawing, pin as pin_layer
-from .technology import RESOLUTION
+from .technology import RESOLUTION, VIA_LIBRARY
 
 
 def snap(value):
@@ -16,3 +16,9 @@ def rect(design, layer, x0, y0, x1, y1):
 
 def add_pin(design, name, layer, x0, y0, x1, y1):
     design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=pin_layer(layer), netname=name, name=name))
+
+
+def via(design, name, x, y):
+    """One via cell (via1 to via4) centred on (x, y)."""
+    design.append(Instance(xy=np.array([x, y]), libname=VIA_LIBRARY, cellname=name,
+                           name=f"{name}_{len(design.instances)}"))
