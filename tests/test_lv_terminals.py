@@ -53,6 +53,12 @@ def test_devices_are_found_through_the_hierarchy_with_their_nodes():
     }
 
 
+def test_an_lv_device_in_the_deck_itself_counts():
+    devices = lv_terminals.lv_devices(DECK + "xclamp out in 0 0 sg13_lv_nmos w=1u l=0.13u\n", CELLS)
+    assert ("xclamp", "sg13_lv_nmos", ["out", "in", "0", "0"]) in devices
+    assert len(devices) == 4
+
+
 def test_a_deck_without_lv_devices_fails():
     with pytest.raises(lv_terminals.TerminalError, match="no sg13_lv device"):
         lv_terminals.lv_devices("title\nxtop a b inner_free\n", ".subckt inner_free A B\nR1 A B 1k\n.ends\n")

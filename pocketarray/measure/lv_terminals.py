@@ -66,7 +66,7 @@ def read_subcircuits(text):
 
 
 def top_instances(deck_text, cells):
-    """X lines of the deck outside any subcircuit that place a cell of the netlist."""
+    """X lines of the deck outside any subcircuit that place a cell of the netlist or an sg13_lv device."""
     found = []
     depth = 0
     for line in logical_lines(deck_text):
@@ -76,7 +76,7 @@ def top_instances(deck_text, cells):
             depth -= 1
         elif depth == 0 and line.startswith("x"):
             name, nets, model = element(line)
-            if model in cells:
+            if model in cells or model in LV_MODELS:
                 found.append((name, nets, model))
     return found
 
@@ -101,6 +101,11 @@ def lv_devices(deck_text, cells_text):
                 walk(f"{path}.{name}", model, dict(zip(ports, nodes)))
 
     for name, nets, model in top_instances(deck_text, cells):
+        if model in LV_MODELS:
+            if len(nets) != 4:
+                raise TerminalError(f"{name}: {model} with {len(nets)} terminals, expected 4")
+            devices.append((name, model, nets))
+            continue
         ports = cells[model]["ports"]
         if len(ports) != len(nets):
             raise TerminalError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {model}")
