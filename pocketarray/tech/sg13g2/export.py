@@ -50,6 +50,31 @@ def master_cell(layout, instance):
     return cell
 
 
+def fingerprint(layout, cell):
+    """Bounding box and shape count on every layer of a cell and its children."""
+    counts = {}
+    for index in layout.layer_indexes():
+        count = sum(1 for _ in cell.begin_shapes_rec(index).each())
+        if count:
+            info = layout.get_info(index)
+            counts[(info.layer, info.datatype)] = count
+    return cell.bbox(), counts
+
+
+def read_merged(layout, source):
+    """Read one merged layout. A cell that an earlier file brought in already (a via or a kit device
+    under two sub-cells) is kept once, and it must be the same cell in both."""
+    incoming = kdb.Layout()
+    incoming.read(str(source))
+    for cell in incoming.each_cell():
+        known = layout.cell(cell.name)
+        if known is not None and fingerprint(layout, known) != fingerprint(incoming, cell):
+            raise ExportError(f"{source} brings a cell {cell.name} that differs from the one merged before")
+    options = kdb.LoadLayoutOptions()
+    options.cell_conflict_resolution = kdb.LoadLayoutOptions.SkipNewCell
+    layout.read(str(source), options)
+
+
 def export(design, path, merged=(), extra=None):
     """Write a laygo2 design to GDS, merged with the device and sub-cell layouts it instantiates.
 
@@ -60,7 +85,7 @@ def export(design, path, merged=(), extra=None):
     for source in merged:
         if not Path(source).exists():
             raise ExportError(f"layout to merge is missing: {source}")
-        layout.read(str(source))
+        read_merged(layout, source)
     if layout.cell(design.name) is not None:
         raise ExportError(f"{design.name} is already a cell of the merged layouts")
     top = layout.create_cell(design.name)
