@@ -3,7 +3,7 @@ import sys
 
 from . import design as design_file
 from . import sequence
-from .cells import dac8_array, latch, level_shifter, retimer, unit_cell
+from .cells import dac8_array, latch, level_shifter, retimer, switch_pair, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
@@ -15,12 +15,16 @@ CELLS = {
     "latch": latch,
     "retimer": retimer,
     "level_shifter": level_shifter,
+    "switch_pair": switch_pair.variant("switch_pair"),
+    "switch_pair_b0": switch_pair.variant("switch_pair_b0"),
 }
 NEEDS = {
     "dac8_array": ["unit_cell"],
     "latch": ["dac8_array"],
     "retimer": ["dac8_array", "latch"],
     "level_shifter": ["dac8_array"],
+    "switch_pair": ["dac8_array"],
+    "switch_pair_b0": ["dac8_array"],
 }
 
 
@@ -61,6 +65,7 @@ def main(argv=None):
 
     # LAYOUTS AND NETLISTS
     # A cell without merged, extra or context hooks merges the kit's devices alone and adds nothing.
+    # Variants of one generator share its schematic template, named in TEMPLATE.
     for cell in cells:
         module = CELLS[cell]
         drawn = module.generate(section(module), templates)
@@ -70,7 +75,7 @@ def main(argv=None):
         box = layout.cell(cell).dbbox()
         print(f"{cell}: width = {box.width():.3f} um, height = {box.height():.3f} um")
         context = module.context(params) if hasattr(module, "context") else {}
-        render(cell, {**params, **context}, build / "netlist")
+        render(cell, {**params, **context}, build / "netlist", template=getattr(module, "TEMPLATE", cell))
     return 0
 
 

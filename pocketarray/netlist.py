@@ -14,8 +14,8 @@ def environment():
     return env
 
 
-def render(cell, params, folder):
-    text = environment().get_template(f"{cell}.spice.j2").render(**params)
+def render(cell, params, folder, template=None):
+    text = environment().get_template(f"{template or cell}.spice.j2").render(**params)
     path = Path(folder) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
