@@ -1,6 +1,7 @@
-zout of the cascode unit cell
+zout of the cascode unit cell at the switch node of a unary channel
 * SUPPLY AND REFERENCE
 vdda vdda 0 {vdd}
+vss vss 0 0
 iref dref 0 4u
 xref dref dref vcas vdda unit_cell
 
@@ -8,13 +9,43 @@ xref dref dref vcas vdda unit_cell
 xbias vcas vcas vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
 ibias vcas 0 4u
 
+* UNARY CHANNEL AT FULL SCALE
+* Sixteen units into the switch pair, the OUTP switch on and OUTP at its highest, 1.02 mA into 250 ohm.
+* The operating point of this part gives the drain voltage for the unit under test.
+xu1 sw dref vcas vdda unit_cell
+xu2 sw dref vcas vdda unit_cell
+xu3 sw dref vcas vdda unit_cell
+xu4 sw dref vcas vdda unit_cell
+xu5 sw dref vcas vdda unit_cell
+xu6 sw dref vcas vdda unit_cell
+xu7 sw dref vcas vdda unit_cell
+xu8 sw dref vcas vdda unit_cell
+xu9 sw dref vcas vdda unit_cell
+xu10 sw dref vcas vdda unit_cell
+xu11 sw dref vcas vdda unit_cell
+xu12 sw dref vcas vdda unit_cell
+xu13 sw dref vcas vdda unit_cell
+xu14 sw dref vcas vdda unit_cell
+xu15 sw dref vcas vdda unit_cell
+xu16 sw dref vcas vdda unit_cell
+xswitch sw vss vdda outp outn vdda switch_pair
+voutp outp 0 0.255
+voutn outn 0 0
+
 * DEVICE UNDER TEST, DRAIN AT THE SWITCH NODE
 xdut d dref vcas vdda unit_cell
 vd d 0 1.3
 
 .options reltol=1e-6 abstol=1e-15 gmin=1e-15
 .control
-dc vd 1.2 1.4 0.1
+op
+let sw_v = v(sw)
+let i_switch_ua = i(voutp) * 1e6
+let low = sw_v - 0.1
+let high = sw_v + 0.1
+print sw_v i_switch_ua
+
+dc vd $&low $&high 0.1
 let i_unit_ua = i(vd)[1] * 1e6
 let zout_ohm = 0.2 / (i(vd)[0] - i(vd)[2])
 let vcas_v = v(vcas)[1]
