@@ -3,7 +3,7 @@ import sys
 
 from . import design as design_file
 from . import sequence
-from .cells import dac8_array, latch, level_shifter, retimer, unit_cell
+from .cells import dac8_array, driver, latch, level_shifter, retimer, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
@@ -15,12 +15,14 @@ CELLS = {
     "latch": latch,
     "retimer": retimer,
     "level_shifter": level_shifter,
+    "driver": driver,
 }
 NEEDS = {
     "dac8_array": ["unit_cell"],
     "latch": ["dac8_array"],
     "retimer": ["dac8_array", "latch"],
     "level_shifter": ["dac8_array"],
+    "driver": ["dac8_array"],
 }
 
 
