@@ -37,6 +37,8 @@ OXIDE_ENCLOSURE = 270  # TGO.a
 NMOS_OXIDE_Y = 520  # ThickGateOx that the hv nmos PCell draws past its active along the gate
 SELECT_TO_NGATE = 400  # pSD.j1
 SELECT_TO_NPLUS = 30  # pSD.d1
+SELECT_TO_NPLUS_P = 180  # pSD.d
+SELECT_AREA = 250000  # pSD.k, nm2
 
 # COLUMN EDGES (nm)
 # The oxide and the well end at the side edges in a lone cell, so the hv devices keep their
@@ -46,6 +48,8 @@ EDGE_NMOS = OXIDE_ENCLOSURE
 EDGE_PMOS = WELL_ENCLOSURE
 
 TAP_HEIGHT = 300
+RAIL_HEIGHT = 210
+SUBSTRATE_TAP = (330, 380)  # ptap width and height that meet Act.d
 TIE_WIDTH = 420  # ntap of 300 nm height that meets Act.d
 PIN_LENGTH = 500
 LINE_HALF = 80  # Metal1 line of one contact height
@@ -128,16 +132,24 @@ def plan(sizes, pitch):
     p["stack_x"] = (stack_inner, pitch - EDGE_PMOS)  # R90 origins: active right edges
     p["inverter_p_x"] = inverter_left
 
+    # SUBSTRATE TAPS BESIDE THE HOLD PAIR
+    tap_right = EDGE_NMOS + SUBSTRATE_TAP[0]
+    if p["hold_x"] - tap_right < tap_strip.SELECT_REACH + SELECT_TO_NPLUS_P:
+        raise DriverError(f"the hold pair of {2 * hold - SHARED} nm of active leaves no room for the "
+                          f"substrate taps at a pitch of {pitch} nm")
+    p["tap_x"] = (EDGE_NMOS, tap_right)
+    # The tap's own pSD falls short of pSD.k, so it grows downwards, away from every gate.
+    select_width = SUBSTRATE_TAP[0] + 2 * tap_strip.SELECT_REACH
+    select_height = -(-SELECT_AREA // select_width)
+    extension = select_height - SUBSTRATE_TAP[1] - 2 * tap_strip.SELECT_REACH
+    p["select_extension"] = max(0, extension + -extension % RESOLUTION)
+
     y = {}
     p["y"] = y
-    tap_bottom = OXIDE_ENCLOSURE
-    y["tap"] = (tap_bottom, tap_bottom + TAP_HEIGHT)
-    contact_top = tap_bottom + (TAP_HEIGHT + CONTACT) // 2
-    y["vss"] = (EDGE_METAL, contact_top + 20)
+    y["vss"] = (EDGE_METAL, EDGE_METAL + RAIL_HEIGHT)
 
     # INVERTER NMOS, INPUT PADS ABOVE
-    select_top = y["tap"][1] + tap_strip.SELECT_REACH
-    bottom = max(y["tap"][1] + ACTIVE_SPACE, select_top + SELECT_TO_NGATE)
+    bottom = max(y["vss"][1] + METAL_SPACE, NMOS_OXIDE_Y)
     y["inverter_n"] = (bottom, bottom + sizes["w_inv_n"])
     y["input_pad"] = y["inverter_n"][1] + CONTACT_TO_ACTIVE + CONTACT // 2
 
@@ -222,6 +234,11 @@ def plan(sizes, pitch):
     # HOLD PAIR ABOVE THE WELL
     bottom = y["well"][1] + WELL_TO_NPLUS
     y["hold"] = (bottom, bottom + sizes["w_hold"])
+    y["hold_via"] = bottom + VIA_HALF
+    y["tap"] = (y["hold"][1] - SUBSTRATE_TAP[1], y["hold"][1])
+    y["tap_via"] = y["hold"][1] - SUBSTRATE_TAP[1] // 2
+    if y["tap"][0] - VIA_HALF < y["hold_via"] + VIA_HALF + METAL_SPACE:
+        raise DriverError(f"a hold pair {sizes['w_hold']} nm wide is too narrow for its substrate taps")
     # The cross links pass the shared source bar, so they keep the metal space from the pair.
     y["gn_hold_line"] = bottom - METAL_SPACE - LINE_HALF
     y["gp_hold_line"] = y["hold"][1] + METAL_SPACE + LINE_HALF
@@ -329,8 +346,7 @@ def generate(section, templates, name=NAME, pitch=None):
                        place("pullup", f"MPB_{half}", origin, y["stack"] + pullup - SHARED, "R90")))
     (mpa_n, mpb_n), (mpa_p, mpb_p) = stacks
 
-    # VSS RAIL, PTAP AND THE NMOS SOURCES
-    tap_strip.draw(design, "ptap", EDGE_NMOS, y["tap"][0], pitch - EDGE_NMOS, y["tap"][1])
+    # VSS RAIL AND THE NMOS SOURCES
     rect(design, "Metal1", 0, y["vss"][0], pitch, y["vss"][1])
     add_pin(design, "VSS", "Metal1", 0, y["vss"][0], pitch, y["vss"][1])
     column(design, "Metal1", centre, y["vss"][1] - RESOLUTION, y["pulldown"][0] + RESOLUTION, BAR_HALF)
@@ -416,12 +432,11 @@ def generate(section, templates, name=NAME, pitch=None):
     # MNB_P takes GN through a pad below the pair and MNB_N takes GP through a pad above it, so
     # that the two cross links never meet.
     mnb_n, mnb_p = hold
-    hold_mid = (y["hold"][0] + y["hold"][1]) // 2
     for device, bar, track in ((mnb_n, "S", x["gn"]), (mnb_p, "D", x["gp"])):
         bx0, _, bx1, _ = box(device, bar)
-        rect(design, "Metal1", min(bx0, track - VIA_HALF), hold_mid - VIA_HALF,
-             max(bx1, track + VIA_HALF), hold_mid + VIA_HALF)
-        via(design, "via1", track, hold_mid)
+        rect(design, "Metal1", min(bx0, track - VIA_HALF), y["hold_via"] - VIA_HALF,
+             max(bx1, track + VIA_HALF), y["hold_via"] + VIA_HALF)
+        via(design, "via1", track, y["hold_via"])
     for device, other, bar, line in ((mnb_p, mnb_n, "S", y["gn_hold_line"]), (mnb_n, mnb_p, "D", y["gp_hold_line"])):
         gate = box(device, "G")
         pad_x = (gate[0] + gate[2]) // 2
@@ -430,14 +445,24 @@ def generate(section, templates, name=NAME, pitch=None):
         edge = box(other, bar)
         elbow(design, centre_x(other, bar), edge[1] if line < edge[1] else edge[3], pad_x, line)
 
-    # VSS STRAP
-    # The hold pair's source reaches the VSS rail on Metal3, over every track of the column.
-    strap_bottom = y["vss"][1] - VIA_HALF - 20
-    for strap_y in (strap_bottom, hold_mid):
-        via(design, "via1", centre, strap_y)
-        via(design, "via2", centre, strap_y)
-        column(design, "Metal2", centre, strap_y - STRAP_HALF, strap_y + STRAP_HALF, VIA_HALF)
-    column(design, "Metal3", centre, strap_bottom - VIA_HALF, hold_mid + VIA_HALF, m3)
+    # SUBSTRATE TAPS AND VSS STRAP
+    # The only ptaps of the cell sit beside the hold pair. They and the pair's source reach the
+    # VSS rail on Metal3, over every track of the column.
+    strap_bottom = EDGE_METAL + 15 + STRAP_HALF
+    for tap_x0, tap_x1 in (p["tap_x"], (pitch - p["tap_x"][1], pitch - p["tap_x"][0])):
+        metal = tap_strip.draw(design, "ptap", tap_x0, y["tap"][0], tap_x1, y["tap"][1])
+        reach = tap_strip.SELECT_REACH
+        rect(design, "pSD", tap_x0 - reach, y["tap"][0] - reach - p["select_extension"], tap_x1 + reach, y["tap"][1])
+        track = x["xn"] if tap_x0 < centre else x["xp"]
+        rect(design, "Metal1", min(metal[0], track - VIA_HALF), y["tap_via"] - VIA_HALF,
+             max(metal[2], track + VIA_HALF), y["tap_via"] + VIA_HALF)
+    for strap_x, strap_y in ((centre, strap_bottom), (centre, y["tap_via"]), (x["xn"], y["tap_via"]),
+                             (x["xp"], y["tap_via"])):
+        via(design, "via1", strap_x, strap_y)
+        via(design, "via2", strap_x, strap_y)
+        column(design, "Metal2", strap_x, strap_y - STRAP_HALF, strap_y + STRAP_HALF, VIA_HALF)
+    column(design, "Metal3", centre, strap_bottom - VIA_HALF, y["tap_via"] + VIA_HALF, m3)
+    span(design, "Metal3", x["xn"] - VIA_HALF, x["xp"] + VIA_HALF, y["tap_via"], m3)
 
     # GATE TRACKS AND OUTPUT PINS
     for net, track, pin in (("GN", x["gn"], x["inn"]), ("GP", x["gp"], x["inp"])):
