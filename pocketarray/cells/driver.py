@@ -26,6 +26,7 @@ CONTACT = 160
 POLY_ENCLOSURE = 70  # Cnt.d
 CONTACT_TO_ACTIVE = 140  # Cnt.e
 PAD = CONTACT + 2 * POLY_ENCLOSURE
+NECK = 160  # poly joining a pad beside a gate, over Gat.a
 PAD_REACH = CONTACT_TO_ACTIVE + CONTACT + POLY_ENCLOSURE  # active edge to the far side of a gate pad
 METAL_SPACE = 180  # M1.b
 POLY_SPACE = 180  # Gat.b
@@ -55,6 +56,7 @@ PIN_LENGTH = 500
 LINE_HALF = 80  # Metal1 line of one contact height
 CONTACT_ENDCAP = 50  # M1.c1
 MIDDLE_LENGTH = 565  # Metal1 bar of 160 nm that meets M1.d
+DIAGONAL_SPACE = 115  # Metal1 offset that keeps M1.b to a corner 140 nm above or below
 VIA_HALF = VIA_SIZE // 2 + VIA_MARGIN
 LANDING_HALF = 165  # Metal1 round a lone via along its long side, for the area rule
 STRAP_HALF = 250  # Metal2 under a lone via2, for the area rule
@@ -154,25 +156,34 @@ def plan(sizes, pitch):
     y["input_pad"] = y["inverter_n"][1] + CONTACT_TO_ACTIVE + CONTACT // 2
 
     # PULL-DOWN PAIR
-    # Its gate pads sit over the inverter drains, far enough out to clear the input pads. A gate
-    # too short to reach that far takes a jog above the input pads instead.
+    # Its gate pads take the inverter drains from below. A gate that reaches over the drain takes
+    # its pad there, clear of the input pad. A shorter one takes a pad beside its gate, right over
+    # the drain, with the contact lowered to keep the metal space from the pull-down drain.
     x_bar = p["inverter_x"] + BAR
-    input_gate = p["inverter_x"] + GATE_OFFSET
-    p["input_pad_x"] = input_gate + sizes["l_inv"] // 2 - (input_gate + sizes["l_inv"] // 2) % RESOLUTION
+    input_gate = p["inverter_x"] + GATE_OFFSET + sizes["l_inv"] // 2
+    p["input_pad_x"] = input_gate - input_gate % RESOLUTION
     gate = (p["pulldown_x"] + GATE_OFFSET, p["pulldown_x"] + GATE_OFFSET + sizes["l_pulldown"])
+    drain_edge = p["pulldown_x"] + BAR + BAR_HALF
     pad_x = min(x_bar, p["input_pad_x"] - PAD - POLY_SPACE)
-    pad_x = min(max(pad_x, gate[0] + CONTACT // 2), gate[1] - CONTACT // 2)
+    half_pad = CONTACT // 2 + CONTACT_ENDCAP
+    on_gate = (gate[0] + CONTACT // 2 <= pad_x <= gate[1] - CONTACT // 2
+               and x_bar - pad_x <= half_pad + BAR_HALF
+               and pad_x - half_pad - drain_edge >= DIAGONAL_SPACE)
+    if on_gate:
+        gap = PAD_REACH + POLY_SPACE + GATE_EXTENSION
+        drop = CONTACT_TO_ACTIVE + CONTACT // 2
+    else:
+        pad_x = x_bar
+        gap = 2 * PAD_REACH + POLY_SPACE
+        drop = METAL_SPACE + CONTACT // 2
+        if gate[0] - (pad_x + PAD // 2) < 0 and not gate[0] + CONTACT // 2 <= pad_x:
+            raise DriverError("the pull-down gate pads do not reach the inverter drains")
     p["pulldown_pad_x"] = pad_x
-    gap = PAD_REACH + POLY_SPACE + GATE_EXTENSION
-    if pad_x > x_bar:
-        gap = max(2 * PAD_REACH + POLY_SPACE,
-                  CONTACT_TO_ACTIVE + CONTACT // 2 + LANDING_HALF + METAL_SPACE + CONTACT + CONTACT_TO_ACTIVE)
-    elif x_bar - pad_x >= CONTACT:
-        raise DriverError("the pull-down gate pads do not reach the inverter drains")
     bottom = y["inverter_n"][1] + gap
     y["pulldown"] = (bottom, bottom + sizes["w_pulldown"])
+    y["pulldown_pad"] = bottom - drop
     # The drain line to the outer tracks runs low, clear of the pull-down pads above it.
-    y["x_line"] = bottom - CONTACT_TO_ACTIVE - CONTACT - METAL_SPACE - VIA_HALF
+    y["x_line"] = y["pulldown_pad"] - CONTACT // 2 - METAL_SPACE - VIA_HALF
     y["g_line"] = y["pulldown"][1] + VIA_HALF
     nmos_top = max(y["pulldown"][1], y["inverter_n"][1])
 
@@ -274,12 +285,13 @@ def contact_pad(design, x, y, gate):
     elif y + half < gate[1]:
         x0, x1 = max(gate[0], x - half), min(gate[2], x + half)
         rect(design, "GatPoly", x0, y, x1, gate[1] + RESOLUTION)
-    if x - half > gate[2]:
+    if x - half > gate[2] or x + half < gate[0]:
+        # A neck along the endcap, grown away from the gate when the endcap is shorter than a neck.
         y0, y1 = max(gate[1], y - half), min(gate[3], y + half)
-        rect(design, "GatPoly", gate[2] - RESOLUTION, y0, x, y1)
-    elif x + half < gate[0]:
-        y0, y1 = max(gate[1], y - half), min(gate[3], y + half)
-        rect(design, "GatPoly", x, y0, gate[0] + RESOLUTION, y1)
+        if y1 - y0 < NECK:
+            y0, y1 = (y1 - NECK, y1) if y0 == gate[1] else (y0, y0 + NECK)
+        x0, x1 = (gate[2] - NECK, x) if x > gate[2] else (x, gate[0] + NECK)
+        rect(design, "GatPoly", x0, y0, x1, y1)
     rect(design, "Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
     rect(design, "Metal1", x - CONTACT // 2 - CONTACT_ENDCAP, y - CONTACT // 2,
          x + CONTACT // 2 + CONTACT_ENDCAP, y + CONTACT // 2)
@@ -367,7 +379,7 @@ def generate(section, templates, name=NAME, pitch=None):
         add_pin(design, net, "Metal2", track - m2, 0, track + m2, PIN_LENGTH)
 
     # INVERTER DRAINS TO THE PULL-DOWN GATES AND OUT TO THE OUTER TRACKS
-    pad_y = y["pulldown"][0] - CONTACT_TO_ACTIVE - CONTACT // 2
+    pad_y = y["pulldown_pad"]
     for nmos, load, bar, track, pad_x in ((inverter_n[0], pulldown[0], "S", x["xn"], p["pulldown_pad_x"]),
                                           (inverter_n[1], pulldown[1], "D", x["xp"], mirror(p["pulldown_pad_x"]))):
         bx = centre_x(nmos, bar)
