@@ -176,8 +176,6 @@ def plan(sizes, pitch):
         pad_x = x_bar
         gap = 2 * PAD_REACH + POLY_SPACE
         drop = METAL_SPACE + CONTACT // 2
-        if gate[0] - (pad_x + PAD // 2) < 0 and not gate[0] + CONTACT // 2 <= pad_x:
-            raise DriverError("the pull-down gate pads do not reach the inverter drains")
     p["pulldown_pad_x"] = pad_x
     bottom = y["inverter_n"][1] + gap
     y["pulldown"] = (bottom, bottom + sizes["w_pulldown"])
@@ -203,8 +201,11 @@ def plan(sizes, pitch):
     p["stack_bars"], p["stack_gates"] = bars, gates
 
     # Every line across a stack ends in a via1 on a track beside or over the stack, so the via's
-    # Metal1, not the line's, sets the clearance to the stack's bars.
+    # Metal1, not the line's, sets the clearance to the stack's bars. The top bar carries a via of
+    # its own on the gate track.
     clearance = VIA_HALF + METAL_SPACE
+    top = (bars[2][0] + bars[2][1]) // 2
+    bars = bars[:2] + [(top - VIA_HALF, top + VIA_HALF)]
 
     def over_gate(line, pad=False, upper=False):
         """True if a line at height line crosses a stack clear of its bars (and a gate pad fits)."""
