@@ -23,11 +23,11 @@ HALF_SPACE = {"Activ": 105, "GatPoly": 90, "Cont": 90, "pSD": 155, "Metal2": 105
 
 
 def test_rows_by_hand():
-    # Inverter nmos 520 to 820 over a VSS rail to 300, pull-down pair 730 higher, NWell 620 past
+    # Inverter nmos 520 to 820 over a VSS rail to 340, pull-down pair 730 higher, NWell 620 past
     # the nmos round pull-up stacks of 2 x 2680 - 300, hold pair 1240 above them, and the 520 nm
     # of oxide that its PCell draws above it
     y = driver.plan(driver.device_sizes(SECTION), PITCH)["y"]
-    assert y["vss"] == (90, 300)
+    assert y["vss"] == (130, 340)
     assert y["inverter_n"] == (520, 820)
     assert y["pulldown"] == (1550, 1850)
     assert y["well"] == (2470, 8770)

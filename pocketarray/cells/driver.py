@@ -45,11 +45,13 @@ SELECT_AREA = 250000  # pSD.k, nm2
 # The oxide and the well end at the side edges in a lone cell, so the hv devices keep their
 # enclosures from the edges even though the neighbouring channel continues both.
 EDGE_METAL = 90
+EDGE_METAL2 = 105
 EDGE_NMOS = OXIDE_ENCLOSURE
 EDGE_PMOS = WELL_ENCLOSURE
 
 TAP_HEIGHT = 300
 RAIL_HEIGHT = 210
+RAIL_EDGE = 130  # half of M1.e
 SUBSTRATE_TAP = (330, 380)  # ptap width and height that meet Act.d
 TIE_WIDTH = 420  # ntap of 300 nm height that meets Act.d
 PIN_LENGTH = 500
@@ -148,7 +150,9 @@ def plan(sizes, pitch):
 
     y = {}
     p["y"] = y
-    y["vss"] = (EDGE_METAL, EDGE_METAL + RAIL_HEIGHT)
+    # The rail keeps more than the usual 90 nm from the bottom edge, so that it meets M1.e against
+    # the wide VDDA rail along the top of the level shifter.
+    y["vss"] = (RAIL_EDGE, RAIL_EDGE + RAIL_HEIGHT)
 
     # INVERTER NMOS, INPUT PADS ABOVE
     bottom = max(y["vss"][1] + METAL_SPACE, NMOS_OXIDE_Y)
@@ -461,7 +465,7 @@ def generate(section, templates, name=NAME, pitch=None):
     # SUBSTRATE TAPS AND VSS STRAP
     # The only ptaps of the cell sit beside the hold pair. They and the pair's source reach the
     # VSS rail on Metal3, over every track of the column.
-    strap_bottom = EDGE_METAL + 15 + STRAP_HALF
+    strap_bottom = EDGE_METAL2 + STRAP_HALF
     for tap_x0, tap_x1 in (p["tap_x"], (pitch - p["tap_x"][1], pitch - p["tap_x"][0])):
         metal = tap_strip.draw(design, "ptap", tap_x0, y["tap"][0], tap_x1, y["tap"][1])
         reach = tap_strip.SELECT_REACH
