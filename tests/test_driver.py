@@ -157,6 +157,11 @@ def test_size_limits(key, last, past, words):
         driver.size(dict(SECTION, **{key: past}), PITCH)
 
 
+def test_short_pull_up_is_refused_before_its_lines_are_placed():
+    with pytest.raises(driver.DriverError, match="does not cross the lower pull-up gate"):
+        driver.size(dict(SECTION, l_pullup_um=0.8), PITCH)
+
+
 @pytest.mark.parametrize("key, value, words", [
     ("w_hold_um", None, "positive number"),
     ("w_pullup_um", 0, "positive number"),

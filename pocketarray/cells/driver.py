@@ -31,14 +31,12 @@ PAD_REACH = CONTACT_TO_ACTIVE + CONTACT + POLY_ENCLOSURE  # active edge to the f
 METAL_SPACE = 180  # M1.b
 POLY_SPACE = 180  # Gat.b
 GATE_TO_ACTIVE = 70  # Gat.d
-ACTIVE_SPACE = 210  # Act.b
 WELL_ENCLOSURE = 620  # NW.c1 and NW.e1
 WELL_TO_NPLUS = 620  # NW.d1
 OXIDE_ENCLOSURE = 270  # TGO.a
 NMOS_OXIDE_Y = 520  # ThickGateOx that the hv nmos PCell draws past its active along the gate
-SELECT_TO_NGATE = 400  # pSD.j1
 SELECT_TO_NPLUS = 30  # pSD.d1
-SELECT_TO_NPLUS_P = 180  # pSD.d
+SELECT_TO_NMOS = 180  # pSD.d
 SELECT_AREA = 250000  # pSD.k, nm2
 
 # COLUMN EDGES (nm)
@@ -123,7 +121,7 @@ def plan(sizes, pitch):
             raise DriverError(f"the {name} pair of {2 * length - SHARED} nm of active does not fit "
                               f"a pitch of {pitch} nm")
         p[name + "_x"] = left
-    if x["xn"] - m2 < EDGE_METAL + 15:
+    if x["xn"] - m2 < EDGE_METAL2:
         raise DriverError(f"a pitch of {pitch} nm has no room for the outer tracks")
 
     # PULL-UP STACKS AT THE SIDES, INVERTER PMOS BETWEEN THEM
@@ -138,7 +136,7 @@ def plan(sizes, pitch):
 
     # SUBSTRATE TAPS BESIDE THE HOLD PAIR
     tap_right = EDGE_NMOS + SUBSTRATE_TAP[0]
-    if p["hold_x"] - tap_right < tap_strip.SELECT_REACH + SELECT_TO_NPLUS_P:
+    if p["hold_x"] - tap_right < tap_strip.SELECT_REACH + SELECT_TO_NMOS:
         raise DriverError(f"the hold pair of {2 * hold - SHARED} nm of active leaves no room for the "
                           f"substrate taps at a pitch of {pitch} nm")
     p["tap_x"] = (EDGE_NMOS, tap_right)
@@ -211,17 +209,18 @@ def plan(sizes, pitch):
     top = (bars[2][0] + bars[2][1]) // 2
     bars = bars[:2] + [(top - VIA_HALF, top + VIA_HALF)]
 
-    def over_gate(line, pad=False, upper=False):
-        """True if a line at height line crosses a stack clear of its bars (and a gate pad fits)."""
+    def over_gate(line, pad=False, among=gates):
+        """True if a line at height line crosses a stack clear of its bars, over one of the gates
+        among, with room for a gate pad if asked."""
         clear = all(line + clearance <= bar[0] or line - clearance >= bar[1] for bar in bars)
         reach = PAD // 2 if pad else LINE_HALF
-        return clear and any(g[0] + reach <= line <= g[1] - reach for g in (gates[1:] if upper else gates))
+        return clear and any(g[0] + reach <= line <= g[1] - reach for g in among)
 
-    def first_over_gate(low, pad=False, upper=False):
+    def first_over_gate(low, pad=False, among=gates):
         steps = [bar[1] + clearance for bar in bars] + [g[0] + PAD // 2 for g in gates]
         for line in sorted([low] + [step for step in steps if step > low]):
             line += -line % RESOLUTION
-            if over_gate(line, pad, upper):
+            if over_gate(line, pad, among):
                 return line
         raise DriverError(f"a pull-up of L {sizes['l_pullup']} nm leaves no room for a line above y {low} nm")
 
@@ -234,7 +233,7 @@ def plan(sizes, pitch):
     y["inn_pad"] = bottom - CONTACT_TO_ACTIVE - CONTACT // 2
     y["xn_line"] = bottom + sizes["w_inv_p"] // 2
     y["xn_line"] -= y["xn_line"] % RESOLUTION
-    if not over_gate(y["xn_line"], pad=True):
+    if not over_gate(y["xn_line"], pad=True, among=gates[:1]):
         raise DriverError("the drain line of the INN inverter does not cross the lower pull-up gate")
     bottom = y["inverter_pn"][1] + PAD_REACH + POLY_SPACE + GATE_EXTENSION
     y["inverter_pp"] = (bottom, bottom + sizes["w_inv_p"])
@@ -243,8 +242,8 @@ def plan(sizes, pitch):
 
     # CROSS LINES TO THE UPPER GATES
     step = VIA_HALF + METAL_SPACE + LINE_HALF
-    y["gp_line"] = first_over_gate(y["xp_line"] + step, pad=True, upper=True)
-    y["gn_line"] = first_over_gate(y["gp_line"] + step, pad=True, upper=True)
+    y["gp_line"] = first_over_gate(y["xp_line"] + step, pad=True, among=gates[1:])
+    y["gn_line"] = first_over_gate(y["gp_line"] + step, pad=True, among=gates[1:])
     y["well"][1] = y["stack_top"] + WELL_ENCLOSURE
 
     # HOLD PAIR ABOVE THE WELL
@@ -258,8 +257,8 @@ def plan(sizes, pitch):
     # The cross links pass the shared source bar, so they keep the metal space from the pair.
     y["gn_hold_line"] = bottom - METAL_SPACE - LINE_HALF
     y["gp_hold_line"] = y["hold"][1] + METAL_SPACE + LINE_HALF
-    y["jog"] = y["hold"][1] + 100
     y["height"] = y["hold"][1] + NMOS_OXIDE_Y
+    y["jog"] = y["height"] - EDGE_METAL2 - track_width("Metal2") // 2
     y["well"] = tuple(y["well"])
     return p
 
@@ -414,22 +413,20 @@ def generate(section, templates, name=NAME, pitch=None):
     contact_pad(design, outer_n, y["xn_line"], box(mpa_n, "G"))
     contact_pad(design, mirror(outer_n), y["xn_line"], box(mpa_p, "G"))
     line_to_via(design, centre_x(inverter_pn, "S") + BAR_HALF, x["xn"], y["xn_line"])
-    line_to_via(design, mirror(outer_n) - CONTACT // 2, x["xp"], y["xn_line"])
+    span(design, "Metal1", mirror(outer_n), x["xp"], y["xn_line"], LINE_HALF)
     landing(design, x["xp"], y["xn_line"])
     drain = centre_x(inverter_pp, "S")
-    elbow(design, drain, y["inverter_pp"][1] - RESOLUTION, x["xp"], y["xp_line"])
-    line_to_via(design, drain, x["xp"], y["xp_line"])
+    elbow(design, drain, y["inverter_pp"][1] - RESOLUTION, x["xp"] + VIA_HALF, y["xp_line"])
+    via(design, "via1", x["xp"], y["xp_line"])
     column(design, "Metal2", x["xn"], y["x_line"] - m2, y["xn_line"] + m2, m2)
     column(design, "Metal2", x["xp"], y["x_line"] - m2, y["xp_line"] + m2, m2)
 
     # STACK MIDDLE NODES
     # Their bars join nothing, so each is lengthened outwards to meet the Metal1 area rule.
-    for device, outwards in ((mpa_n, -1), (mpa_p, 1)):
-        x0, y0, x1, y1 = box(device, "D")
-        if outwards < 0:
-            rect(design, "Metal1", min(x0, x1 - MIDDLE_LENGTH), y0, x1, y1)
-        else:
-            rect(design, "Metal1", x0, y0, max(x1, x0 + MIDDLE_LENGTH), y1)
+    x0, y0, x1, y1 = box(mpa_n, "D")
+    rect(design, "Metal1", min(x0, x1 - MIDDLE_LENGTH), y0, x1, y1)
+    x0, y0, x1, y1 = box(mpa_p, "D")
+    rect(design, "Metal1", x0, y0, max(x1, x0 + MIDDLE_LENGTH), y1)
 
     # CROSS-COUPLED UPPER GATES
     inner_n = box(mpb_n, "G")[2] - GATE_EXTENSION + CONTACT_TO_ACTIVE + CONTACT // 2
@@ -485,7 +482,7 @@ def generate(section, templates, name=NAME, pitch=None):
     for net, track, pin in (("GN", x["gn"], x["inn"]), ("GP", x["gp"], x["inp"])):
         column(design, "Metal2", track, y["g_line"] - m2, y["jog"] + m2, m2)
         span(design, "Metal2", track, pin, y["jog"], m2)
-        column(design, "Metal2", pin, y["jog"] - m2, height, m2)
+        column(design, "Metal2", pin, min(y["jog"] - m2, height - PIN_LENGTH), height, m2)
         add_pin(design, net, "Metal2", pin - m2, height - PIN_LENGTH, pin + m2, height)
 
     # WELL AND OXIDE
