@@ -1,7 +1,7 @@
-Channel: retimer and level shifter
-==================================
+Channel
+=======
 
-A dac8 channel is a narrow column below the array that turns one decoded bit into the gate drive of one switch pair. This note covers its first two stages, which are built: the retimer, which holds the bit for a clock period and hands it on at the falling edge of CLK, and the level shifter, which takes it from the 1.2 V domain (VDDD) to the 3.3 V domain (VDDA). The driver and the switch pair that follow are not built yet.
+A dac8 channel is a narrow column below the array that turns one decoded bit into the steering of one current source. The retimer holds the bit for a clock period and hands it on at the falling edge of CLK, the level shifter takes it from the 1.2 V domain (VDDD) to the 3.3 V domain (VDDA), the driver makes the two switch gates, and the switch pair steers the source current to OUTP or OUTN. The column is drawn by one generator for all five currents (16 units for a unary source, 8, 4, 2 and 1 for B3 to B0).
 
 The segmented DAC paper (Section III.C) places its latches after the level shifter, in the high-voltage domain. Our latches are sg13_lv devices, which are rated for 1.5 V, so they run from VDDD and sit ahead of the shifter. Any spread of the shifter's delay between channels is then timing skew at the output, and it is measured below.
 
@@ -11,6 +11,51 @@ Circuit
 The latch is a static CMOS latch with transmission gates. An input gate passes D to the storage node while CLK is high, an inverter makes QB and a second inverter makes Q, and a feedback gate closes the loop from Q while CLK is low. The retimer is two latches. The master is transparent while CLK is high and the slave, with CLK and CLKB swapped, while CLK is low, so the new bit leaves on the falling edge. Q and QB both come from inverter outputs, and QB leads Q by one inverter delay.
 
 The level shifter has an sg13_lv NMOS input pair driven by Q and QB. An sg13_hv_nmos cascode with its gate at VDDD sits on each input drain, so the input drains stay below VDDD less a threshold and no sg13_lv device sees VDDA. Cross-coupled sg13_hv_pmos loads pull the outputs to VDDA. OUT follows Q.
+
+Switch pair
+~~~~~~~~~~~
+
+Two sg13_hv_pmos switches at L = 0.45 um steer node SW to OUTP (gate GP) or OUTN (gate GN). The on switch sits with its gate at VSS and is saturated, so SW is its Vsg at the channel current and the level of OUTP does not enter. Its NWell is at VDDA, so the source sits about 1.7 V below the body and the threshold grows with the body effect. The plan's headroom table adds the 0.255 V of OUTP on top of Vsg. A run of the hand deck below with OUTP at 0 V moved SW by 3 mV, so that term does not belong there.
+
+The unary switch is 12 um wide, for headroom. A wider switch lowers SW and leaves Mcas more room, and the unit cell's output impedance at the slow corner falls fast once Mcas runs short (Design review, R10). A probe of widths on the schematic at the slow corner, with 16 units and the zout bench's stand-in bias, gave SW and zout as below (not kept as a deck).
+
+.. list-table:: Unary switch width at the slow corner, schematic
+   :header-rows: 1
+
+   * - width (um)
+     - SW (V)
+     - zout
+   * - 4
+     - 1.799
+     - 74 Mohm
+   * - 6
+     - 1.697
+     - 174 Mohm
+   * - 8
+     - 1.635
+     - 294 Mohm
+   * - 12
+     - 1.561
+     - 506 Mohm
+   * - 16
+     - 1.515
+     - 659 Mohm
+
+At 12 um the zout row holds with a margin of five times at the slow corner, and 16 um would add a third more gate to drive for 30 % more zout. The switch width scales with the channel current, W = 12 um x n / 16, so that SW sits at the same voltage in every channel. Each switch is two fingers. So that every channel's gates load the driver alike, a channel of n < 16 units adds dummy sg13_hv_pmos fingers of 12 um x (16 - n) / 16 on each gate, with source, drain and well at VDDA. The dummies keep the gate capacitance of the unary channel in the region where the switches turn on and off, since they are inverted there too, and they couple nothing into SW.
+
+The NWell is at VDDA and not at SW. A well at SW would remove the body effect and put SW about 0.35 V lower, but each channel's well would then be a net of its own. Wells of different nets need 1.8 um of PWell between them (NW.b1), two thirds of the 3.75 um pitch, while wells at VDDA merge with those of the neighbouring channels. The well would also add its capacitance to SW.
+
+The SW voltage was compared once with a hand estimate of Vsg with body effect (``make design-switch_hand`` at commit 319cadf). The deck takes a lone kit device of the unary size, not the cell, and fits the square law to its Vsg at 32 and 64 uA with the well at the source, which gives Vth0 = 0.588 V and beta = 0.778 mA/V^2, so Vov = 0.406 V at 64 uA. A third point with the well 1.5 V above the source gives gamma = 0.849 V^0.5 with 2 phi_F taken as 0.8 V. Solving SW = Vth0 + Vov + gamma (sqrt(2 phi_F + VDDA - SW) - sqrt(2 phi_F)) gives 1.581 V at tt, and the channel of schematic cells gives 1.582 V. With a stand-in pair of half the width in place of the cell, the deck gives 1.710 V, 129 mV off the estimate, so the comparison catches a factor of 2 in width. It cannot catch a swapped pair, because the saturated switch does not see its drain, and for that the zout bench prints the current into OUTP, held by a row of our own.
+
+Driver
+~~~~~~
+
+Each gate is driven through two inversions from the level shifter: an inverter, then a NOR stage. GP = nor(XP, GN) with XP = not INP, and GN = nor(XN, GP) with XN = not INN. INP takes the shifter's OUTB and INN its OUT, so a high D puts the current into OUTP. The shifter's falling output leads, and through two inversions it is the edge that pulls a gate down and turns a switch on. Every device is an sg13_hv device on VDDA.
+
+- The NOR's pull-down from its own input is strong next to its pull-up, which is two sg13_hv_pmos of 0.3 / 2 um in series. An outgoing gate therefore rises slowly through the first few hundred mV, where its switch turns off.
+- The NOR's second input is the other gate. Its NMOS (2 / 0.45 um) holds a gate at VSS until the other gate has fallen below that NMOS's threshold, and its PMOS opens the pull-up only then. A switch can therefore begin to turn off only after the other has turned on, at every corner and whatever the skew between OUT and OUTB.
+
+Two simpler drivers were simulated first on the schematic with 16 extracted units (not kept as decks). A pair of inverters with a strong pull-down and a weak pull-up crossed at 2 to 4 mV, so both switches were on together as R3 asks, yet the cascode current dipped to 0.82 of I_channel at the fast corner. The falling gate kicks SW down through the switch's overlap capacitance, the rising gate of the still-conducting switch lets SW back up, and the drain capacitance of the 16 units (about 1.3 fF each) takes its share of every rise of SW from the cascodes. A run with ideal linear gate ramps showed what the edges must be. With the full swing the current stayed above 0.95 only with the falling gate taking about 1 ns and the rising gate no faster than about 0.8 V/ns through the turn-off region. A swing cut to 1.2 V met 0.95 with faster edges (0.3 ns falling, 2 ns rising). The ramp runs used ngspice's default tolerances, which read the cascode current a few percent low (0.79 in place of 0.82 for the inverter driver), so their thresholds are approximate. The NOR stage gives those edges without a second supply, so the driver runs rail to rail on VDDA. Reduced rails, as in the paper, would need an off level from the bias cell, and the feedthrough that they would cut belongs to the glitch row, which is not built yet.
 
 .. list-table:: Device sizes (``designs/dac8.toml``, sections latch and level_shifter)
    :header-rows: 1
@@ -77,6 +122,63 @@ Ports
      - Metal1 rails, full width
      - supply
 
+.. list-table:: driver
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - INN, INP
+     - Metal2, left and right tracks, bottom edge
+     - OUT and OUTB of the level shifter
+   * - GN, GP
+     - Metal2, left and right tracks, top edge
+     - switch gates
+   * - VDDA, VSS
+     - Metal1 rails, full width
+     - supply
+
+.. list-table:: switch_pair and switch_pair_b0
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - GN, GP
+     - Metal2, left and right tracks, bottom edge
+     - switch gates from the driver
+   * - SW
+     - Metal2, centre track, top edge
+     - source node, to the array's bus
+   * - OUTP, OUTN
+     - Metal3 lines 1 um wide, full width
+     - outputs, joined along the row
+   * - VDDA
+     - Metal1 rail, full width
+     - NWell and dummies
+
+.. list-table:: channel_unary and channel_b0
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - D
+     - Metal2, centre track, bottom edge
+     - bit from the decoder
+   * - CLK, CLKB
+     - Metal3, full width
+     - clock and its complement
+   * - SW
+     - Metal2, centre track, top edge
+     - source node
+   * - OUTP, OUTN
+     - Metal3, full width
+     - outputs
+   * - VDDD, VDDA, VSS
+     - Metal1 rails, full width, in pieces
+     - supply, joined along the row
+
 latch has the same ports as retimer.
 
 Layout
@@ -84,7 +186,7 @@ Layout
 
 Every cell of the column is exactly one channel pitch wide. ``pocketarray.floorplan`` takes the pitch from the built dac8_array, its bounding box over 19 channels rounded down to 10 nm, which gives 3.75 um. The latch cannot be drawn below 3.67 um, so the pitch never falls under that, and a narrower array would leave the matrix wider than the array. The latch generator also stops above 4.19 um, where the fixed column tracks no longer land on its device strips.
 
-.. list-table:: Cell sizes, printed by the build at commit 89fc94d
+.. list-table:: Cell sizes, printed by the build at commit 948d3bd
    :header-rows: 1
 
    * - cell
@@ -99,6 +201,15 @@ Every cell of the column is exactly one channel pitch wide. ``pocketarray.floorp
    * - level_shifter
      - 3.750
      - 10.735
+   * - driver
+     - 3.750
+     - 11.910
+   * - switch_pair, switch_pair_b0
+     - 3.750
+     - 16.520
+   * - channel_unary, channel_b0
+     - 3.750
+     - 45.605
 
 - The cells stack into one column with the retimer at the bottom and the level shifter abutted on top. Signals pass between them on Metal2 at three column tracks, 0.5 um either side of the centre and at the centre. The tracks end on the cell edges with a pin there.
 - Supply rails run the full width on Metal1 and CLK and CLKB on Metal3, so that the 19 channels of a row join by abutment.
@@ -108,12 +219,18 @@ Every cell of the column is exactly one channel pitch wide. ``pocketarray.floorp
 - The shifter's two halves are drawn as mirror images about the centre of the pitch, and a unit test holds the base layers to that. The OUT wire is 405 nm longer than the OUTB wire on Metal2. Extraction gives 1.89 fF on OUT and 1.79 fF on OUTB, about 1 % of the bench load.
 - The hv devices of the shifter sit in one ThickGateOx band that runs the full width. The input pair keeps 0.86 um from it (the cascode's oxide plus TGO.d).
 
-All three cells are clean in DRC, LVS and extraction in the sign-off run (``make signoff`` at commit 89fc94d).
+- The channel (``pocketarray/cells/channel.py``) stacks the retimer, the level shifter, the driver and the switch pair of its unit count, read from their built layouts, so one generator gives all five channels. Signals pass at the column tracks as before. Where two rails of one supply face each other across a seam (VSS of the retimer and the shifter) the gap is filled on Metal1. Where two rails of different nets face each other, the channel opens the seam to the 220 nm of M1.e and bridges the Metal2 tracks across it. With the driver's VSS rail 130 nm inside its edge no seam needs that now.
+- The rails of one supply inside the column are not joined to each other in the channel. The retimer's VDDD rail lies between its full-width clock lines on Metal3 and the driver's VDDA rail between Metal2 wires at their least spacing, so no via stack to a strap fits on either. Every rail runs the full pitch, so the rails join along the row, and the matrix must join each supply's rails at the row's end. Each piece carries a pin, and the channel cells list VDDD, VDDA and VSS as joined by the level above in ``signoff/dac8.toml``.
+- The driver places each series pull-up pair (MPA and MPB) as one vertical strip with a shared middle diffusion, turned by 90 degrees, at the two sides of one NWell with the inverter PMOS pair and the ntap between them. The inverter and pull-down NMOS pairs sit below the well and share VSS at the centre line, and the hold pair sits above it with the cell's only ptaps beside it. GP carries 4.6 fF of wiring and GN 3.8 fF, because the P half's routes are longer.
+- The switch pair draws every row as OUTN, GN, SW, GP, OUTP with SW shared on the centre track. Two switch rows of n x 375 nm and two dummy rows of (16 - n) x 375 nm stack on two continuous poly columns, so every channel has the same height. A four-gate row would need 3.62 um of active, more than the 3.54 um that the pitch leaves. OUTP and OUTN leave on 1 um Metal3 lines 240 nm apart, about 0.86 fF of coupling per channel.
+- The switch pair's height is set by its 12 um of fingers and the driver's by the 2 um pull-ups. The column is 45.6 um tall against the 30 um that the area plan aims at.
+
+All the cells are clean in DRC, LVS and extraction in the sign-off run (``make signoff`` at commit 948d3bd).
 
 Shifter testbench
 -----------------
 
-The shifter testbench (``benches/shifter.sp``) runs the extracted retimer and level shifter joined as in the channel. CLK is an ideal pulse at fclk with 100 ps edges, rising at a quarter of the period, and D toggles once a period, so OUT rises on the first and third falling CLK edges and falls on the second and fourth. Each output is loaded by 10 fF, which stands for the driver's input until the driver exists. The deck measures on the third and fourth falling edges, after the start-up state has been flushed.
+The shifter testbench (``benches/shifter.sp``) runs the extracted retimer and level shifter joined as in the channel. CLK is an ideal pulse at fclk with 100 ps edges, rising at a quarter of the period, and D toggles once a period, so OUT rises on the first and third falling CLK edges and falls on the second and fourth. Each output is loaded by 10 fF, which stands for the driver's input. The deck measures on the third and fourth falling edges, after the start-up state has been flushed.
 
 It prints, for each direction, the delay from the 50 % point of the falling CLK edge to the output crossing VDDA/2, the worse of OUT and OUTB (delay_rise_ns, delay_fall_ns), and the settled levels just before the next falling edge as a fraction of VDDA (level_high, the lower of the two high outputs, and level_low, the higher of the two low ones). The post script ``pocketarray.measure.lv_terminals`` reads the run's raw file and the extracted cells, walks every sg13_lv device under the deck's instances and prints the largest voltage between any two of its terminals over the whole run (lv_vmax_v), with the device and the time.
 
@@ -152,6 +269,80 @@ The tightest margin is the rising delay at the slow corner, 0.28 ns under the li
 The post script is compared with a second measurement in ``tests/test_lv_terminals.py``. On one sg13_lv device under a subcircuit with a ramped drain, it finds the same peak drain-to-gate voltage as ngspice's own max measure on the same run, within 0.1 mV.
 
 The planted fault ``tests/faults/halved_cascode.patch`` draws both cascodes at 2 um in place of 4 um, in the design file, so the layout and the schematic agree and LVS still matches. The weaker pull-down fights the loads for longer. In the sign-off run at commit 076b54e (``make signoff``) its rising delay at the slow corner read 3.08 ns, and it was caught by shifter_delay_rise. The falling delay at that corner read 2.05 ns (``signoff sim signoff/dac8.toml shifter`` in a copy of commit 0db5f22 with the same change).
+
+Channel testbench
+-----------------
+
+The channel testbench (``benches/channel.sp``) runs the extracted unary and B0 channels side by side from one clock and one D, as in the shifter bench. Each channel's SW is fed by its real source, 16 or 1 extracted unit cells biased as in the zout bench, through a zero-volt source between their drains and SW. OUTP and OUTN go to rload and cload, and an ideal 480 uA into each output stands for 120 units of the other channels, so both sit near mid-scale. The current moves to OUTP on the third falling CLK edge and back to OUTN on the fourth.
+
+For each channel and direction the deck prints the voltage at which GP and GN cross, the peak rise of SW over its level 0.2 ns before the edge, the least current through the zero-volt source over its value before the edge, and the delay from the 50 % point of the falling CLK edge to the gate crossing. The window runs for 0.45 of a clock period. The currents at OUTP and OUTN are not used, because they carry the switches' gate charge (Design review, R11). The post script prints the largest voltage across two terminals of any sg13_lv device of both channels. Rows of our own hold the worst of both channels and both directions at tt, slow and fast: the SW rise at 0.1 V or less, the current at 0.95 of I_channel or more, and lv_vmax_v at 1.5 V or less.
+
+The B0 cascode current is 4 uA. With ngspice's default tolerances its least value over an edge moved by several percent from one set of options to the next, 0.91 at one setting and 0.97 at another on the same schematic, so the deck sets reltol = 1e-5, abstol = 1e-14 and chgtol = 1e-17, where it settles.
+
+.. list-table:: Sign-off run at commit 948d3bd (``make signoff``), unary channel
+   :header-rows: 1
+
+   * - corner
+     - SW (V)
+     - crossing (V), up / down
+     - SW rise (mV), up / down
+     - least current, up / down
+     - delay (ns), up / down
+   * - tt
+     - 1.580
+     - 0.062 / 0.054
+     - 13.6 / 12.6
+     - 0.985 / 0.984
+     - 2.18 / 2.01
+   * - slow
+     - 1.557
+     - 0.046 / 0.039
+     - 8.7 / 8.1
+     - 0.989 / 0.989
+     - 3.41 / 3.16
+   * - fast
+     - 1.591
+     - 0.078 / 0.068
+     - 20.0 / 18.5
+     - 0.978 / 0.976
+     - 1.40 / 1.30
+
+.. list-table:: The same run, B0 channel
+   :header-rows: 1
+
+   * - corner
+     - SW (V)
+     - crossing (V), up / down
+     - SW rise (mV), up / down
+     - least current, up / down
+     - delay (ns), up / down
+   * - tt
+     - 1.545
+     - 0.089 / 0.084
+     - 7.5 / 6.9
+     - 0.992 / 0.992
+     - 2.52 / 2.33
+   * - slow
+     - 1.537
+     - 0.072 / 0.066
+     - 4.0 / 3.8
+     - 0.993 / 0.993
+     - 3.70 / 3.41
+   * - fast
+     - 1.540
+     - 0.103 / 0.097
+     - 14.0 / 12.4
+     - 0.983 / 0.985
+     - 1.68 / 1.56
+
+lv_vmax_v read 1.267, 1.166 and 1.370 V at tt, slow and fast, in the retimer as in the shifter bench.
+
+- The gates cross between 39 and 103 mV. The hand deck's threshold with body effect at tt is 1.175 V, so a switch turns off once its gate passes SW - 1.175 V = 0.41 V, four times the highest crossing. The rows on SW and on the cascode current show the same at every corner, since a switch that turned off early would let SW rise.
+- The tightest row is the cascode current at the fast corner, 0.976 for the unary channel falling back to OUTN, 0.026 over the limit.
+- The B0 channel's SW sits 35 mV below the unary channel's at tt and 51 mV at fast, although its switches are scaled with its current. They are 0.375 um fingers against 6 um, and we take the difference to come from the models' width dependence. No run has separated it.
+- The B0 delay is 0.3 ns longer than the unary delay. A likely cause is that its dummies, with source and drain at VDDA, stay inverted up to about 2 V on the gate, so GP and GN carry more charge above the turn-off region than in the unary channel. This too was not checked by a run of its own, and the matrix bench will measure the spread between channels.
+
+The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.44 / 1.38 um, about twice the strength, in the design file, so LVS still matches. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with that change, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV. It is caught by channel_current.
 
 Crossings
 ---------
@@ -214,6 +405,84 @@ The same bench was run once outside CI at the nine crossings of the specificatio
 
 The worse split-supply crossing is ss at -40 C with VDDA 3.63 V and VDDD 1.08 V, where the shifter flips with a rising delay of 1.706 ns and a falling delay of 1.004 ns, the slowest falling edge of all. The slowest rising edge is at ss, 85 C and 2.97 V. level_low stayed under 2e-7 at every crossing.
 
+The channel bench was run at the same nine crossings (``signoff sim signoff/crossings.toml channel`` at commit 7ade5fb). Every crossing met every row. The table gives the worst of both channels and both directions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - SW unary / B0 (V)
+     - crossing (mV)
+     - SW rise (mV)
+     - least current
+     - delay (ns)
+     - lv_vmax (V)
+   * - tt
+     - 1.580 / 1.545
+     - 89
+     - 13.6
+     - 0.984
+     - 2.52
+     - 1.267
+   * - ss, -40 C, 2.97 V / 1.08 V
+     - 1.585 / 1.557
+     - 64
+     - 9.6
+     - 0.983
+     - 2.79
+     - 1.189
+   * - ff, 85 C, 2.97 V / 1.08 V
+     - 1.424 / 1.384
+     - 77
+     - 10.1
+     - 0.987
+     - 2.95
+     - 1.127
+   * - ss, -40 C, 3.63 V / 1.08 V (split)
+     - 1.735 / 1.704
+     - 101
+     - 17.3
+     - 0.979
+     - 2.78
+     - 1.189
+   * - ff, 85 C, 2.97 V / 1.32 V (split)
+     - 1.424 / 1.383
+     - 77
+     - 10.1
+     - 0.981
+     - 2.77
+     - 1.359
+   * - ss, 85 C, 2.97 V / 1.08 V, bcs
+     - 1.557 / 1.537
+     - 72
+     - 8.7
+     - 0.989
+     - 3.70
+     - 1.166
+   * - ff, -40 C, 3.63 V / 1.32 V, wcs
+     - 1.591 / 1.540
+     - 103
+     - 19.9
+     - 0.976
+     - 1.68
+     - 1.370
+   * - sf
+     - 1.546 / 1.505
+     - 99
+     - 15.3
+     - 0.984
+     - 2.62
+     - 1.271
+   * - fs
+     - 1.615 / 1.585
+     - 80
+     - 11.9
+     - 0.983
+     - 2.45
+     - 1.268
+
+The worst crossing for the channel is ff at -40 C with wcs passives, the fast corner itself, where the cascode current falls to 0.976. The longest delay is 3.70 ns at the slow corner. At ff and 85 C the switch node is lowest, 1.38 V in the B0 channel, and at the split supply with VDDA at 3.63 V it is highest, 1.74 V, where the unit keeps 1.61 Gohm because VDDA is high too.
+
 Skew
 ----
 
@@ -246,13 +515,42 @@ A channel whose edge is late by t_i adds an error pulse of area I_i t_i each tim
 
 with sum (I_i / I_LSB)^2 = 15 x 16^2 + 8^2 + 4^2 + 2^2 + 1 = 3925. The binary sources switch more often than once a period, but they add less than 3 % to the sum. At f_out = 6.64 MHz and s_t = 14.2 ps this gives 1.3e-4, or 77.7 dBc for a typical spur, and the largest of the harmonics will sit a few dB higher. Against the 50 dB SFDR limit and the 57.4 dB hand value of the static spectrum (Design review, R8), a spur at -77 dBc costs at most 0.8 dB of SFDR even where it adds in phase. The 100 ps of the plan would give 60.7 dBc by the same formula.
 
-This skew covers the retimer and the shifter only. The driver will add its own, and the channel bench will measure the whole path to the switch gates.
+This skew covers the retimer and the shifter only. The channel bench measures the whole path to the switch gates. 100 mismatch samples of it at tt, seeds 1 to 100 (``signoff sim signoff/dac8.toml channel --corner tt --samples 100`` at commit 948d3bd, 7 min 51 s on 8 cores), give the following. Every sample met every channel row, with the least cascode current at 0.982 and the largest SW rise at 39 mV.
+
+.. list-table:: Delay from the falling CLK edge to the gate crossing at tt, 100 samples
+   :header-rows: 1
+
+   * - channel, direction
+     - mean (ns)
+     - sigma (ps)
+   * - unary, to OUTP
+     - 2.175
+     - 14.5
+   * - unary, to OUTN
+     - 2.011
+     - 10.0
+   * - B0, to OUTP
+     - 2.521
+     - 21.0
+   * - B0, to OUTN
+     - 2.328
+     - 20.5
+
+The driver adds little spread to that of the retimer and shifter, and the unary channels, which carry almost all of the sum of squares, spread by 14.5 ps at most. By the estimate above this gives 1.34e-4, or 77.5 dBc for a typical spur at 6.64 MHz. Taking the B0 figure of 21.0 ps for every channel gives 74.3 dBc. Both stay far from the 50 dB limit.
+
+The B0 channel is also late on average, by 0.35 ns against the unary channel. That is a systematic skew and not a spread. If every binary channel lagged by as much, the same estimate over the binary weights alone, with a sum of squares of 85, gives 4.7e-4, or 66.6 dBc. The matrix bench will measure the delay of all 19 channels, and a trim of the binary channels might remove the offset if it matters.
 
 Known limits
 ------------
 
-- The 10 fF output load stands for the driver, and the clock is ideal with 100 ps edges. The driver's real input and the clock buffer's edges will move the delays.
-- Signoff checks abutment only for row cells, so side-by-side copies of the column cells and the retimer under the shifter have not been run through DRC together. The edge margins follow from the rules as the generators write them, and the unit tests hold the pin positions and the well clearances, but no DRC run of abutted copies has been made. The dac8_matrix of a later issue will be checked whole.
+- In the shifter bench a 10 fF load stands for the driver, and the channel bench has the real one. The clock is ideal with 100 ps edges in both, and the clock buffer's edges will move the delays.
+- The channel cells are checked in DRC with the retimer, shifter, driver and switch pair stacked, but signoff checks side-by-side abutment only for row cells, so no committed run puts two channels next to each other. Runs outside the repository put six switch pairs of both sizes side by side, and a shifter with the driver two channels wide, and both were clean. The dac8_matrix will be checked whole.
+- The supply rails inside a channel are joined only along the row (Layout above). The matrix must join them, and until then the channel's LVS and benches take the pieces of VDDD, VDDA and VSS as one net each.
+- The column is 45.6 um tall against an aim of about 30 um. The switch pair's 12 um of fingers stand in two-gate rows, and the 2 um pull-ups of the driver take 5.1 um. A row of three gates, or switch fingers turned by 90 degrees, would save some 4 um.
+- The lower NMOS rows of the driver reach their ptaps through about 8 um of substrate. DRC has no rule against it.
+- Each switch gate is contacted at one end only, so the far ends of the dummies lie about 14 um of poly away.
+- The zout and channel benches use the stand-in bias of the zout bench, an ideal 4 uA into a unit in diode connection and a long PMOS diode for VCAS. The bias cell will replace it.
+- The SW strap of the switch pair is 290 nm of Metal2 for 64 uA. It was not sized against the kit's current-density figures, which we could not read on this machine.
 - The extracted shifter keeps each input device as two 1 um fingers, which LVS merges.
 - The ntap of the shifter and each cascode gate have one contact.
 - Antenna rules are not run by signoff.

@@ -11,8 +11,9 @@ Built so far are the laygo2 technology, the unit-cell sizing with its Monte
 Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
 its zout testbench, dac8_array with its unit map, gradient and static
 testbenches and own layout check, and the first two stages of a channel,
-the retimer and the level shifter with their shifter testbench, all through
-sign-off DRC, LVS and extraction, with five planted faults. A test that belongs to a later part is
+the retimer and the level shifter with their shifter testbench, and the
+driver, the switch pair and the channel column with the channel testbench,
+all through sign-off DRC, LVS and extraction, with six planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
@@ -73,11 +74,15 @@ Findings on the dac8 plan
        each gate is driven through an even number of inversions so that the
        leading edge turns a switch on. Reduced driver rails remain the
        alternative.
-     - Not built yet. Planned is the channel bench at every corner and
-       crossing, in both directions, on a unary and the B0 channel, printing
-       the crossing voltage, the peak rise of SW (target 0.1 V or less) and
-       the least (I_P + I_N) / I_channel (target 0.95 or more), followed by
-       settle_ns and glitch_pvs on dac8_core.
+     - The channel bench (``benches/channel.sp``) on the extracted unary and
+       B0 channels, both directions, with rows of our own on the SW rise
+       (0.1 V or less) and on the cascode current (0.95 of I_channel or
+       more), in ``make signoff`` at commit 948d3bd. The gates cross at 39 to
+       103 mV, SW rises by 20 mV at most and the current stays at 0.976 or
+       more. The same bench at the nine crossings (``signoff sim
+       signoff/crossings.toml channel`` at commit 7ade5fb) met every row.
+       The driver is an inverter and a NOR per gate, rail to rail. settle_ns
+       and glitch_pvs on dac8_core are not built yet.
    * - R4
      - The area plan added up the parts, but the core_area row is the
        bounding box. With W along x the array is about 36 um wide and leaves
@@ -156,6 +161,32 @@ Findings on the dac8 plan
        past six (``tests/test_dac8_array.py``, a row of seven fails), and
        dac8_array is clean in DRC and LVS in ``signoff run
        signoff/dac8.toml``. The committed map puts six nets on one row.
+   * - R10
+     - The switch node sits 0.25 to 0.7 V above the 1.3 V of the first
+       headroom table. A 4 um unary switch put SW at 1.79 V, where the unit
+       cell reads 80 Mohm at the slow corner, while the zout bench held the
+       drain at 1.3 V and passed.
+     - Major
+     - The zout bench finds SW from 16 units into the switch pair at full
+       scale and holds the unit's drain there. The unary switch is 12 um
+       wide, with its NWell at VDDA.
+     - ``make signoff`` at commit 948d3bd: SW 1.582, 1.558 and 1.593 V and
+       zout 1.61, 0.514 and 1.77 Gohm at tt, slow and fast, and at least
+       0.514 Gohm at the nine crossings (``signoff sim
+       signoff/crossings.toml zout`` at commit 7ade5fb). SW agrees with a
+       hand estimate of Vsg with body effect within 1 mV at tt (``make
+       design-switch_hand`` at commit 319cadf).
+   * - R11
+     - The sum of the currents at OUTP and OUTN carries the switches' gate
+       charge, so it dips to 0.78 of I_channel even with an ideal crossover,
+       and no driver could meet 0.95 on it.
+     - Major
+     - The channel bench measures the current through a zero-volt source
+       between the unit drains and SW, and the rise of SW. The charge at
+       the outputs is left to the glitch row.
+     - The channel bench in ``make signoff`` at commit 948d3bd, tt, slow and
+       fast, both directions, unary and B0 channels. The least cascode
+       current is 0.976 of I_channel, at the fast corner.
 
 Cases on Release 0.2
 --------------------

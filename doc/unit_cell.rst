@@ -35,57 +35,74 @@ The W and L of Mcs and Mcas come from the sizing code, which reads the kit's mis
 Output impedance
 ----------------
 
-The zout testbench (``benches/zout.sp``) mirrors an ideal 4 uA into the extracted unit cell through a second unit in diode connection, whose VB is taken from its own drain. VCAS comes from a long sg13_hv_pmos diode fed with 4 uA. The drain of the cell under test is held at 1.3 V, near the switch node, and stepped by 0.1 V each way. zout_ohm is the voltage step over the change of drain current. The bench also prints the unit current, which lies within 0.02 % of 4 uA at every corner.
+The zout testbench (``benches/zout.sp``) mirrors an ideal 4 uA into the extracted unit cell through a second unit in diode connection, whose VB is taken from its own drain. VCAS comes from a long sg13_hv_pmos diode fed with 4 uA. The same run holds a unary channel at full scale: 16 extracted units feed the extracted switch_pair with the OUTP switch on and OUTP held at 0.255 V. The operating point of that part gives the switch node voltage (sw_v), and the drain of the cell under test is then held there and stepped by 0.1 V each way. zout_ohm is the voltage step over the change of drain current. The bench also prints the unit current, which lies within 0.02 % of 4 uA at every corner, and the current into OUTP (i_switch_ua), which a row of our own holds at 63 uA or more, so that a swapped or open switch pair cannot pass unseen.
 
-.. list-table:: zout at the three sign-off corners, commit ed4cb8e, ``CI=true HOME=$(mktemp -d) bash .ci/run``
+Until commit 319cadf the drain was held at a fixed 1.3 V. The switch node sits higher (Design review, R10), and the cell's output impedance falls quickly as Mcas runs out of room, so the bench now finds the node in the same run.
+
+.. list-table:: zout at the switch node, ``signoff sim signoff/dac8.toml zout`` at commit 319cadf
    :header-rows: 1
 
    * - corner
+     - switch node
      - unit current
      - zout
-     - with the cascode shorted
+     - at 1.3 V (commit ed4cb8e)
    * - tt
-     - 4.0005 uA
-     - 1.81 Gohm
-     - 77.9 Mohm
-   * - slow
+     - 1.582 V
      - 4.0003 uA
+     - 1.61 Gohm
+     - 1.81 Gohm
+   * - slow
+     - 1.558 V
+     - 4.0000 uA
+     - 0.514 Gohm
      - 1.33 Gohm
-     - 63.2 Mohm
    * - fast
-     - 4.0007 uA
+     - 1.593 V
+     - 4.0005 uA
+     - 1.77 Gohm
      - 1.84 Gohm
-     - 88.4 Mohm
 
-The limit is 100 Mohm. The planted fault (``tests/faults/cascode_short.patch``) joins the drain of Mcas to its source in the layout generator and the schematic alike, so LVS still matches and only the testbench sees it. The cell then falls to the output resistance of Mcs alone, under the limit at every corner.
+The least margin is at the slow corner, 5.1 times the 100 Mohm limit. The switch width was chosen for it in the note Channel.
+
+The planted fault (``tests/faults/cascode_short.patch``) joins the drain of Mcas to its source in the layout generator and the schematic alike, so LVS still matches and only the testbench sees it. The cell then falls to the output resistance of Mcs alone, under the limit at every corner. With the drain at the switch node it read 50.3 to 78.4 Mohm over tt, slow and fast in the sign-off run at commit 948d3bd (``make signoff``), and 77.9, 63.2 and 88.4 Mohm with the drain at 1.3 V (commit ed4cb8e).
 
 The tt figure was compared once with a hand calculation from the operating point of the schematic (``make design-zout_hand`` at commit b1056aa). With gm = 25.3 uS and gmb = 8.2 uS for Mcas, ro = 2.21 Mohm for Mcas and ro = 24.2 Mohm for Mcs, the bare gm ro^2 product gives 1.35 Gohm, and the full expression ro1 + ro2 + (gm + gmb) ro2 ro1 gives 1.817 Gohm. The bench gives 1.815 Gohm on the same schematic, so the two agree within 0.2 %. The body effect of the cascode, whose source sits about 0.9 V below its NWell, makes up most of the gap between the bare product and the bench.
 
 Crossings
 ---------
 
-The zout bench was also run once outside CI at the crossings of the specification's ranges, with ``signoff sim signoff/crossings.toml zout`` on the extracted cell at commit 1ab760e. The least figure was 1.33 Gohm, at ss and 85 C with bcs passives, and every crossing met the limit.
+The zout bench was also run once outside CI at the crossings of the specification's ranges, with ``signoff sim signoff/crossings.toml zout`` on the extracted cells at commit 7ade5fb, with the drain at the switch node that each crossing gives. The least figure was 0.514 Gohm, at ss and 85 C with bcs passives, and every crossing met the limit. At commit 1ab760e, with the drain at 1.3 V, the least was 1.33 Gohm at the same crossing.
 
-.. list-table:: zout at the crossings, extracted unit_cell
+.. list-table:: zout at the crossings, extracted unit_cell and switch_pair
    :header-rows: 1
 
    * - crossing
+     - switch node
      - zout
    * - ss, -40 C, 2.97 V
-     - 1.50 Gohm
+     - 1.586 V
+     - 1.16 Gohm
    * - ff, 85 C, 2.97 V
-     - 1.45 Gohm
+     - 1.426 V
+     - 1.08 Gohm
    * - ss, -40 C, 3.63 V / 1.08 V
-     - 1.72 Gohm
+     - 1.736 V
+     - 1.61 Gohm
    * - ff, 85 C, 2.97 V / 1.32 V
-     - 1.45 Gohm
+     - 1.426 V
+     - 1.08 Gohm
    * - ss, 85 C, bcs passives
-     - 1.33 Gohm
+     - 1.558 V
+     - 0.514 Gohm
    * - ff, -40 C, wcs passives
-     - 1.84 Gohm
+     - 1.593 V
+     - 1.77 Gohm
    * - sf, 27 C, 3.3 V
-     - 1.84 Gohm
+     - 1.547 V
+     - 1.67 Gohm
    * - fs, 27 C, 3.3 V
-     - 1.79 Gohm
+     - 1.616 V
+     - 1.54 Gohm
 
 The crossings row stays pending until every block has had its shortest bench run there.

@@ -14,6 +14,7 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
 | latch, retimer, level_shifter | first two stages of a channel at the 3.75 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
+| driver, switch_pair, channel_unary, channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
 ## Commands
@@ -38,9 +39,9 @@ The project needs the sign-off command `signoff`, installed on the machine. Its 
 | folder | contents |
 |---|---|
 | `pocketarray/tech/sg13g2` | laygo2 technology, PCell devices, GDS export |
-| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter) |
+| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter, driver, switch_pair, channel) |
 | `pocketarray/primitives` | guard rings, tap strips |
-| `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static and shifter benches |
+| `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static, shifter and channel benches |
 | `designs` | design parameters |
 | `templates` | jinja2 schematics |
 | `benches` | ngspice testbenches |
