@@ -38,3 +38,16 @@ def um_text(value):
     if abs(value * 1000 - nm) > 1e-6:
         raise DesignError(f"{value} um is not a whole number of nm")
     return f"{nm / 1000:g}u"
+
+
+def lengths_nm(section, name, keys):
+    """Sizes in nm from a design section, keyed without their _um, refused unless each is a positive
+    whole number of nm."""
+    values = {}
+    for key in keys:
+        value = section.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise DesignError(f"[{name}] {key} must be a positive number, not {value!r}")
+        um_text(value)
+        values[key[:-3]] = round(value * 1000)
+    return values

@@ -1,10 +1,10 @@
 from laygo2.object.database import Design
 
-from ..design import DesignError, um_text
+from ..design import lengths_nm, um_text
 from ..floorplan import channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
-from ..tech.sg13g2.draw import add_pin, rect, via
+from ..tech.sg13g2.draw import add_pin, box, centre_x, rect, via
 from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
 
 NAME = "driver"
@@ -69,13 +69,7 @@ class DriverError(ValueError):
 
 def device_sizes(section):
     """Device sizes in nm from the design section, refused unless every one is a positive length."""
-    values = {}
-    for key in SIZES:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise DesignError(f"[{SECTION}] {key} must be a positive number, not {value!r}")
-        um_text(value)  # refuses a fraction of a nm
-        values[key[:-3]] = round(value * 1000)
+    values = lengths_nm(section, SECTION, SIZES)
     return values
 
 
@@ -261,16 +255,6 @@ def plan(sizes, pitch):
     y["jog"] = y["height"] - EDGE_METAL2 - track_width("Metal2") // 2
     y["well"] = tuple(y["well"])
     return p
-
-
-def box(instance, pin):
-    (x0, y0), (x1, y1) = instance.pins[pin].bbox
-    return int(x0), int(y0), int(x1), int(y1)
-
-
-def centre_x(instance, pin):
-    x0, _, x1, _ = box(instance, pin)
-    return (x0 + x1) // 2
 
 
 def landing(design, x, y):

@@ -1,10 +1,10 @@
 from laygo2.object.database import Design
 
-from ..design import DesignError, um_text
+from ..design import DesignError, lengths_nm, um_text
 from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
-from ..tech.sg13g2.draw import add_pin, rect, via
+from ..tech.sg13g2.draw import add_pin, box, centre_x, rect, via
 from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
 
 NAME = "level_shifter"
@@ -51,13 +51,7 @@ class ShifterError(ValueError):
 
 def device_sizes(section):
     """Device sizes in nm from the design section, refused unless every one is a positive length."""
-    values = {}
-    for key in SIZES:
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise DesignError(f"[{SECTION}] {key} must be a positive number, not {value!r}")
-        um_text(value)  # refuses a fraction of a nm
-        values[key[:-3]] = round(value * 1000)
+    values = lengths_nm(section, SECTION, SIZES)
     if values["w_input"] % (INPUT_FINGERS * RESOLUTION):
         raise DesignError(f"[{SECTION}] w_input_um = {section['w_input_um']} does not split into "
                           f"{INPUT_FINGERS} fingers on the {RESOLUTION} nm grid")
@@ -125,16 +119,6 @@ def rows(sizes):
     y["height"] = y["well"][1] + WELL_EDGE
     y["vdda"] = (y["gate_via"] + VIA_HALF + METAL_SPACE, y["height"] - EDGE_METAL)
     return y
-
-
-def box(instance, pin):
-    (x0, y0), (x1, y1) = instance.pins[pin].bbox
-    return int(x0), int(y0), int(x1), int(y1)
-
-
-def centre_x(instance, pin):
-    x0, _, x1, _ = box(instance, pin)
-    return (x0 + x1) // 2
 
 
 def landing(design, x, y):

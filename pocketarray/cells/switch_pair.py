@@ -3,14 +3,14 @@ from types import SimpleNamespace
 
 from laygo2.object.database import Design
 
-from ..design import DesignError, um_text
+from ..design import DesignError, lengths_nm, um_text
 from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2 import cuts
 from ..tech.sg13g2.devices import device_name
-from ..tech.sg13g2.draw import add_pin, rect
+from ..tech.sg13g2.draw import add_pin, box, centre_x, rect
 from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
-from .level_shifter import box, centre_x, gate_pad, landing
+from .level_shifter import gate_pad, landing
 
 NAME = "switch_pair"
 SECTION = "switch"
@@ -62,13 +62,7 @@ def unit_count(name=NAME, units=None):
 
 def device_sizes(section):
     """w_unary and l in nm from the design section, refused unless the least finger is drawable."""
-    values = {}
-    for key in ("w_unary_um", "l_um"):
-        value = section.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise DesignError(f"[{SECTION}] {key} must be a positive number, not {value!r}")
-        um_text(value)  # refuses a fraction of a nm
-        values[key[:-3]] = round(value * 1000)
+    values = lengths_nm(section, SECTION, ("w_unary_um", "l_um"))
     if values["l"] % RESOLUTION:
         raise DesignError(f"[{SECTION}] l_um = {section['l_um']} is off the {RESOLUTION} nm grid")
     least = values["w_unary"] / SLICES

@@ -22,3 +22,14 @@ def via(design, name, x, y):
     """One via cell (via1 to via4) centred on (x, y)."""
     design.append(Instance(xy=np.array([x, y]), libname=VIA_LIBRARY, cellname=name,
                            name=f"{name}_{len(design.instances)}"))
+
+
+def box(instance, pin):
+    """Bounding box of an instance's pin in nm."""
+    (x0, y0), (x1, y1) = instance.pins[pin].bbox
+    return int(x0), int(y0), int(x1), int(y1)
+
+
+def centre_x(instance, pin):
+    x0, _, x1, _ = box(instance, pin)
+    return (x0 + x1) // 2
