@@ -12,7 +12,8 @@ from pocketarray.netlist import render
 from pocketarray.primitives import tap_strip
 from pocketarray.tech.sg13g2 import devices
 from pocketarray.tech.sg13g2.export import export
-from pocketarray.tech.sg13g2.layers import NUMBERS
+
+from layout_helpers import pins, region, section_with
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = {"w_input_um": 2.0, "l_input_um": 0.13, "w_cascode_um": 4.0, "l_cascode_um": 0.45,
@@ -51,21 +52,6 @@ def build(templates, pitch):
 @pytest.fixture(scope="module")
 def built(templates):
     return build(templates, PITCH)
-
-
-def region(layout, cell, layer, purpose=0):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(NUMBERS[layer], purpose))).merged()
-
-
-def pins(layout, cell):
-    found = {}
-    for layer in ("Metal1", "Metal2"):
-        shapes = list(cell.shapes(layout.layer(NUMBERS[layer], 2)).each())
-        for text in (shape for shape in shapes if shape.is_text()):
-            for shape in shapes:
-                if shape.is_box() and shape.box.contains(text.text_pos):
-                    found[text.text_string] = (layer, shape.box)
-    return found
 
 
 def test_width_is_the_pitch(built):
@@ -147,9 +133,7 @@ def test_narrow_pitch_is_refused(templates):
     ("l_input_um", 0.1305, "not a whole number of nm"),
 ])
 def test_bad_sizes_are_refused(key, value, words):
-    section = {k: v for k, v in SECTION.items() if not (k == key and value is None)}
-    if value is not None:
-        section[key] = value
+    section = section_with(SECTION, key, value)
     with pytest.raises(DesignError, match=words):
         level_shifter.devices(section)
 

@@ -11,7 +11,8 @@ from pocketarray.floorplan import WELL_EDGE, column_tracks
 from pocketarray.netlist import render
 from pocketarray.tech.sg13g2 import devices
 from pocketarray.tech.sg13g2.export import export
-from pocketarray.tech.sg13g2.layers import NUMBERS
+
+from layout_helpers import pins, region, section_with
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = {"w_unary_um": 12.0, "l_um": 0.45}
@@ -53,21 +54,6 @@ def built(tmp_path_factory):
         layout = export(design, folder / f"{name}.gds", merged=[folder / "devices" / "devices.gds"])
         layouts[name] = (layout, layout.cell(name))
     return layouts
-
-
-def region(layout, cell, layer, purpose=0):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(NUMBERS[layer], purpose))).merged()
-
-
-def pins(layout, cell):
-    found = {}
-    for layer in ("Metal1", "Metal2", "Metal3"):
-        shapes = list(cell.shapes(layout.layer(NUMBERS[layer], 2)).each())
-        for text in (shape for shape in shapes if shape.is_text()):
-            for shape in shapes:
-                if shape.is_box() and shape.box.contains(text.text_pos):
-                    found[text.text_string] = (layer, shape.box)
-    return found
 
 
 @pytest.mark.parametrize("name", BUILT)
@@ -175,9 +161,7 @@ def test_unknown_variant_is_refused():
     ("l_um", 0.4505, "not a whole number of nm"),
 ])
 def test_bad_sizes_are_refused(key, value, words):
-    section = {k: v for k, v in SECTION.items() if not (k == key and value is None)}
-    if value is not None:
-        section[key] = value
+    section = section_with(SECTION, key, value)
     with pytest.raises(DesignError, match=words):
         switch_pair.devices(section, units=1)
 
