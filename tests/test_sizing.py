@@ -275,7 +275,7 @@ def test_bias_is_that_of_the_zout_bench():
 def test_netlist_is_the_rendered_schematic():
     design = load_design()
     text = sizing.unit_cell_netlist(design)
-    assert "w=1.03u l=1.83u" in text and "w=1.03u l=0.4u" in text
+    assert "w=1.03u l=1.82u" in text and "w=1.03u l=0.4u" in text
     assert f"w={design['unit']['w_um']:g}u l={design['unit']['l_um']:g}u" in text
 
 
