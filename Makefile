@@ -38,9 +38,13 @@ signoff: build
 	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Design-time decks outside sign-off, on the schematics: make design-zout_hand
+# A deck that includes corner.inc runs at the specification's corner CORNER: make design-bias_op CORNER=slow
+CORNER ?= tt
+
 design-%: build
 	rm -rf build/design/$* && mkdir -p build/design/$*
 	cp benches/$*.sp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
+	$(PYTHON) -m pocketarray.corner $(CORNER) > build/design/$*/corner.inc
 	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z_()]+ = '
 
 test: unit check-layout signoff
