@@ -6,12 +6,13 @@ from pocketarray.tech.sg13g2 import devices
 PMOS = ("sg13_hv_pmos", {"w": "1.03u", "l": "1.83u", "ng": "1"})
 TAP = ("ntap1", {"w": "3.29u", "l": "0.52u"})
 LV_PMOS = ("sg13_lv_pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"})
+CAP = ("cap_cmim", {"w": "4u", "l": "5.19u"})
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
-    report = devices.draw([PMOS, TAP, LV_PMOS], folder)
+    report = devices.draw([PMOS, TAP, LV_PMOS, CAP], folder)
     layout = kdb.Layout()
     layout.read(str(folder / "devices.gds"))
     return report, devices.templates(report), layout
@@ -66,6 +67,38 @@ def test_tap_template_matches_pcell(drawn):
     tie = templates[name].pins()["TIE"].bbox.tolist()
     metal = shapes(layout, name, 8, 0)[0]
     assert metal[0][0] <= tie[0][0] and tie[1][0] <= metal[1][0]
+
+
+def test_cap_template_matches_pcell(drawn):
+    # MIM of the requested size, the Metal5 plate 600 nm round it, the TopMetal1 plate over it
+    _, templates, layout = drawn
+    name = devices.device_name(*CAP)
+    assert shapes(layout, name, 36, 0) == [[[0, 0], [4000, 5190]]]
+    pins = templates[name].pins()
+    assert pins["MINUS"].bbox.tolist() == shapes(layout, name, 67, 0)[0] == [[-600, -600], [4600, 5790]]
+    assert pins["PLUS"].bbox.tolist() == shapes(layout, name, 126, 0)[0]
+    (x0, y0), (x1, y1) = pins["PLUS"].bbox.tolist()
+    assert -600 < x0 and x1 < 4600 and 0 < y0 and y1 < 5190
+
+
+def test_cap_least_size_and_just_under():
+    devices.check("cap_cmim", {"w": "1.14u", "l": "1.14u"})
+    with pytest.raises(devices.DeviceError, match="under the kit's least"):
+        devices.check("cap_cmim", {"w": "1.14u", "l": "1.135u"})
+    with pytest.raises(devices.DeviceError, match="needed"):
+        devices.check("cap_cmim", {"w": "4u", "l": "4u", "ng": "1"})
+
+
+def test_cap_without_plates_fails():
+    entry = {"kind": "cap_cmim", "params": {"w": "4u", "l": "4u"}, "pins": [], "layers": {"MIM": [[0, 0], [4000, 4000]]}}
+    with pytest.raises(devices.DeviceError, match="no TopMetal1 or Metal5"):
+        devices.pin_names(entry)
+
+
+def test_cap_drawn_at_another_size_fails():
+    entry = {"kind": "cap_cmim", "params": {"w": "4u", "l": "4u"}, "layers": {"MIM": [[0, 0], [4000, 3990]]}}
+    with pytest.raises(devices.DeviceError, match="4000 x 3990"):
+        devices.confirm("cap_cmim_l4u_w4u", entry)
 
 
 @pytest.mark.parametrize("params, words", [

@@ -29,6 +29,7 @@ KINDS = {
     "sg13_lv_nmos": {"pcell": "nmos", "lengths": {"w": 0.15, "l": 0.13}, "integers": ["ng"]},
     "ntap1": {"pcell": "ntap1", "lengths": {"w": 0.52, "l": 0.52}, "integers": []},
     "ptap1": {"pcell": "ptap1", "lengths": {"w": 0.52, "l": 0.52}, "integers": []},
+    "cap_cmim": {"pcell": "cmim", "lengths": {"w": 1.14, "l": 1.14}, "integers": []},
 }
 
 
@@ -116,7 +117,13 @@ def draw(requests, folder):
 
 
 def confirm(name, entry):
-    """The PCells clamp bad sizes with only a printed warning, so the drawn active is held to the request."""
+    """The PCells clamp bad sizes with only a printed warning, so the drawn active, or the drawn MIM of a
+    capacitor, is held to the request."""
+    if entry["kind"] == "cap_cmim":
+        (x0, y0), (x1, y1) = entry["layers"]["MIM"]
+        width, length = (round(to_um(entry["params"][key]) * 1000) for key in ("w", "l"))
+        if (x1 - x0, y1 - y0) != (width, length):
+            raise DeviceError(f"{name}: the PCell drew a MIM of {x1 - x0} x {y1 - y0} nm, not {width} x {length}")
     if entry["kind"].startswith("sg13_") and "Activ" in entry["layers"]:
         params = entry["params"]
         (x0, y0), (x1, y1) = entry["layers"]["Activ"]
@@ -131,6 +138,13 @@ def confirm(name, entry):
 def pin_names(entry):
     kind = entry["kind"]
     pins = entry["pins"]
+    if kind == "cap_cmim":
+        # The PCell draws no pin shapes, so the plates are its TopMetal1 and Metal5.
+        plates = entry.get("layers", {})
+        missing = [layer for layer in ("TopMetal1", "Metal5") if layer not in plates]
+        if missing:
+            raise DeviceError(f"{kind}: the PCell drew no {' or '.join(missing)}")
+        return {"PLUS": ("TopMetal1", plates["TopMetal1"]), "MINUS": ("Metal5", plates["Metal5"])}
     if kind in ("ntap1", "ptap1"):
         metal = [pin for pin in pins if pin["layer"] == "Metal1"]
         box = [[min(p["xy"][0][0] for p in metal), min(p["xy"][0][1] for p in metal)],

@@ -18,6 +18,10 @@ NUMBERS = {
     "TEXT": 63,
     "Via4": 66,
     "Metal5": 67,
+    "MIM": 36,
+    "TopVia1": 125,
+    "TopMetal1": 126,
+    "Vmim": 129,
 }
 
 PURPOSES = {"drawing": 0, "pin": 2}

@@ -9,7 +9,8 @@ import pya
 PIN_LAYERS = {(5, 2): "GatPoly", (8, 2): "Metal1", (31, 2): "NWell"}
 DRAWN_LAYERS = {(5, 0): "GatPoly", (8, 0): "Metal1"}  # for PCells that draw no pin shapes (lv pmos)
 REPORTED_LAYERS = {(1, 0): "Activ", (5, 0): "GatPoly", (8, 0): "Metal1", (14, 0): "pSD",
-                   (31, 0): "NWell", (32, 0): "nBuLay", (44, 0): "ThickGateOx"}
+                   (31, 0): "NWell", (32, 0): "nBuLay", (44, 0): "ThickGateOx", (36, 0): "MIM",
+                   (67, 0): "Metal5", (126, 0): "TopMetal1"}
 
 
 def box_list(box):
