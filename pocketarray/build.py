@@ -3,7 +3,7 @@ import sys
 
 from . import design as design_file
 from . import sequence
-from .cells import channel, dac8_array, driver, latch, level_shifter, retimer, switch_pair, unit_cell
+from .cells import bias, channel, dac8_array, driver, latch, level_shifter, retimer, switch_pair, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
@@ -20,6 +20,7 @@ CELLS = {
     "switch_pair_b0": switch_pair.variant("switch_pair_b0"),
     "channel_unary": channel.variant("channel_unary"),
     "channel_b0": channel.variant("channel_b0"),
+    "bias": bias,
 }
 NEEDS = {
     "dac8_array": ["unit_cell"],
@@ -31,6 +32,7 @@ NEEDS = {
     "switch_pair_b0": ["dac8_array"],
     "channel_unary": ["retimer", "level_shifter", "driver", "switch_pair"],
     "channel_b0": ["retimer", "level_shifter", "driver", "switch_pair_b0"],
+    "bias": ["unit_cell"],
 }
 
 
