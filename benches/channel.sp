@@ -14,11 +14,9 @@ vclk clk 0 pulse(0 {vddd} {0.25*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vclkb clkb 0 pulse({vddd} 0 {0.25*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vd d 0 pulse(0 {vddd} {0.1*tclk} {tedge} {tedge} {tclk-tedge} {2*tclk})
 
-* UNIT BIAS, AS IN THE ZOUT BENCH
-iref dref 0 4u
-xref dref dref vcas vdda unit_cell
-xbias vcas vcas vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-ibias vcas 0 4u
+* BIAS
+iref vdda iref 16u
+xbias iref vb vcas vdda vss bias
 
 * OUTPUT LOADS
 * 120 units of the other channels on each output keep both near mid-scale.
@@ -26,22 +24,22 @@ ibias vcas 0 4u
 
 * UNARY CHANNEL, 16 UNITS THROUGH A ZERO-VOLT SOURCE INTO SW
 xunary d clk clkb swu outpu outnu vddd vdda vss channel_unary
-xu1 drainsu dref vcas vdda unit_cell
-xu2 drainsu dref vcas vdda unit_cell
-xu3 drainsu dref vcas vdda unit_cell
-xu4 drainsu dref vcas vdda unit_cell
-xu5 drainsu dref vcas vdda unit_cell
-xu6 drainsu dref vcas vdda unit_cell
-xu7 drainsu dref vcas vdda unit_cell
-xu8 drainsu dref vcas vdda unit_cell
-xu9 drainsu dref vcas vdda unit_cell
-xu10 drainsu dref vcas vdda unit_cell
-xu11 drainsu dref vcas vdda unit_cell
-xu12 drainsu dref vcas vdda unit_cell
-xu13 drainsu dref vcas vdda unit_cell
-xu14 drainsu dref vcas vdda unit_cell
-xu15 drainsu dref vcas vdda unit_cell
-xu16 drainsu dref vcas vdda unit_cell
+xu1 drainsu vb vcas vdda unit_cell
+xu2 drainsu vb vcas vdda unit_cell
+xu3 drainsu vb vcas vdda unit_cell
+xu4 drainsu vb vcas vdda unit_cell
+xu5 drainsu vb vcas vdda unit_cell
+xu6 drainsu vb vcas vdda unit_cell
+xu7 drainsu vb vcas vdda unit_cell
+xu8 drainsu vb vcas vdda unit_cell
+xu9 drainsu vb vcas vdda unit_cell
+xu10 drainsu vb vcas vdda unit_cell
+xu11 drainsu vb vcas vdda unit_cell
+xu12 drainsu vb vcas vdda unit_cell
+xu13 drainsu vb vcas vdda unit_cell
+xu14 drainsu vb vcas vdda unit_cell
+xu15 drainsu vb vcas vdda unit_cell
+xu16 drainsu vb vcas vdda unit_cell
 vsenseu drainsu swu 0
 rpu outpu vss {rload}
 rnu outnu vss {rload}
@@ -52,7 +50,7 @@ inu vss outnu {irest}
 
 * B0 CHANNEL, ONE UNIT
 xb0 d clk clkb swb outpb outnb vddd vdda vss channel_b0
-xb1 drainsb dref vcas vdda unit_cell
+xb1 drainsb vb vcas vdda unit_cell
 vsenseb drainsb swb 0
 rpb outpb vss {rload}
 rnb outnb vss {rload}

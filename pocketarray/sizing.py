@@ -529,7 +529,7 @@ def current_text(amps):
 def bias_deck(design, netlist):
     sizing = design["sizing"]
     i_lsb = current_text(design["dac"]["i_lsb_ua"] * 1e-6)
-    return f"""unit cell bias as in benches/zout.sp
+    return f"""unit cell bias at the design point, one unit in diode connection at the LSB current
 .lib cornerMOShv.lib {CORNER}
 {netlist}
 vdda vdda 0 {sizing["vdd"]}

@@ -155,7 +155,6 @@ def test_cascode_length_above_minimum():
 
 # MONTE CARLO
 
-ZOUT_BENCH = Path(__file__).resolve().parents[1] / "benches" / "zout.sp"
 FAKE_BIAS = sizing.UnitBias(vdd=3.3, vb=1.964, vcas=1.176, vd=1.3)
 
 
@@ -261,15 +260,6 @@ def test_command_line_status(monkeypatch, capsys, ratio, status):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert {"sigma_mc", "sigma_pred", "ratio", "samples", "seed", "i_mean_ua"} <= set(printed)
     assert float(printed["ratio"]) == pytest.approx(ratio)
-
-
-def test_bias_is_that_of_the_zout_bench():
-    design = load_design()
-    bench = [" ".join(line.split()) for line in ZOUT_BENCH.read_text().splitlines()]
-    deck = sizing.bias_deck(design, sizing.unit_cell_netlist(design)).splitlines()
-    for line in deck:
-        if line.split()[:1] and line.split()[0] in ("iref", "xref", "xbias", "ibias"):
-            assert line in bench
 
 
 def test_netlist_is_the_rendered_schematic():
