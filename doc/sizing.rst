@@ -5,7 +5,7 @@ The unit cell is sized by ``python -m pocketarray.sizing`` (``make sizing``), wh
 
     sigma_u^2 = (A_beta^2 + (2 A_VT / Vov)^2) / (W L) + (dW / W)^2 + (dL / L)^2
 
-The overdrive is taken as 2 I / gm from an ngspice DC sweep of the kit model, and W/L is scaled until the device carries 4 uA there. Mcas has the same W and the least L of the model, which gives it an overdrive of 0.31 V. The DC run holds the drain at 1.58 V (``vd_sw``), the switch node that the channel bench gives at tt. Until commit e2b1db3 it held the drain at 1.3 V and chose L = 1.83 um, which put the current 0.05 % under 4 uA against 0.43 % over it at 1.82 um. At 1.58 V the choice turned, and the array became 0.18 um narrower and the channel pitch 3.74 um.
+The overdrive is taken as 2 I / gm from an ngspice DC sweep of the kit model, and W/L is scaled until the device carries 4 uA there. Mcas has the same W and the least L of the model, which gives it an overdrive of 0.31 V. The DC run holds the drain at 1.58 V (``vd_sw``), the switch node that the channel bench gives at tt. Until commit e2b1db3 it held the drain at 1.3 V and chose L = 1.83 um for 3.998 uA. At 1.58 V the length closest to 4 uA is 1.82 um, with 4.017 uA, so the array became 0.18 um narrower and the channel pitch 3.74 um.
 
 .. list-table::
    :header-rows: 1
