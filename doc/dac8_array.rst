@@ -41,31 +41,35 @@ The generator prints the size of the array with its rings: 71.36 um wide and 72.
 Static testbench
 ----------------
 
-The static testbench (``benches/static.sp``) measures the 19 source currents of the extracted array in one operating point. VB comes from four extracted unit cells in diode connection fed by 16 uA, and VCAS from a long sg13_hv_pmos diode fed by 4 uA, as in the zout testbench, until the bias mirror replaces both. Every source net is held at 1.3 V, the switch-node voltage of the sizing, by a source of its own. The post script ``pocketarray.measure.static`` builds the output of all 256 codes from the 19 currents (code k turns on U1 to U(k >> 4) and the binary sources of its low four bits), and takes INL against the end-point line and DNL, both in LSB of that line. It prints inl_lsb, dnl_lsb, the LSB current and pass, which is 1 where both lie within the limits of rows inl and dnl of the specification. The limits are read from the locked limits file.
+The static testbench (``benches/static.sp``) measures the 19 source currents of the extracted array in one operating point. VB and VCAS come from the extracted bias cell fed by an ideal 16 uA into IREF (note Bias). The same run holds a unary channel at full scale, 16 extracted units into the extracted switch_pair with OUTP at 0.255 V, as in the zout testbench, and every source net is held at that channel's switch node (sw_v) by a zero-volt source behind a unity-gain buffer of it. Switch widths scale with the channel current, so every channel's switch node sits at that voltage. Until commit c120b36 four units in diode connection at 16 uA and a long PMOS diode at 4 uA stood in for the bias, and every source net was held at 1.3 V. The post script ``pocketarray.measure.static`` builds the output of all 256 codes from the 19 currents (code k turns on U1 to U(k >> 4) and the binary sources of its low four bits), and takes INL against the end-point line and DNL, both in LSB of that line. It prints inl_lsb, dnl_lsb, the LSB current and pass, which is 1 where both lie within the limits of rows inl and dnl of the specification. The limits are read from the locked limits file.
 
 The deck asks ngspice for the KLU solver. With the default Sparse 1.3 solver one operating point of the extracted array at the fast corner took 20 s, nearly all of it in matrix factorisation, against 0.6 s with KLU, and the currents of both agree to 1e-8.
 
-.. list-table:: Worst of 30 mismatch samples at each corner, ``signoff sim signoff/dac8.toml static`` at commit fcb8250
+.. list-table:: Worst of 30 mismatch samples at each corner, ``signoff sim signoff/dac8.toml static``
    :header-rows: 1
 
    * - corner
-     - worst INL
-     - worst DNL
-     - LSB current
+     - worst INL, bias cell (commit c120b36)
+     - worst DNL, bias cell
+     - LSB current, bias cell
+     - worst INL / DNL, stand-in bias at 1.3 V (commit fcb8250)
    * - tt
-     - 0.261 LSB
-     - 0.150 LSB
-     - 3.957 to 4.034 uA
+     - 0.238 LSB
+     - 0.196 LSB
+     - 3.952 to 4.184 uA
+     - 0.261 / 0.150 LSB
    * - slow
-     - 0.236 LSB
-     - 0.133 LSB
-     - 3.962 to 4.031 uA
+     - 0.220 LSB
+     - 0.181 LSB
+     - 3.930 to 4.133 uA
+     - 0.236 / 0.133 LSB
    * - fast
-     - 0.296 LSB
-     - 0.173 LSB
-     - 3.949 to 4.039 uA
+     - 0.262 LSB
+     - 0.218 LSB
+     - 3.978 to 4.247 uA
+     - 0.296 / 0.173 LSB
 
-Both limits are 0.5 LSB, so the margin is 0.20 LSB in INL and 0.33 LSB in DNL, and every one of the 90 samples passes (yield 1). The spread of the LSB current is set by the four reference units. Its sigma at tt is 0.54 % (0.0215 uA), against the 0.52 % that the predicted unit sigma of 1.036 % gives for the mean of four units (see Unit-cell sizing).
+Both limits are 0.5 LSB, so with the bias cell the margin is 0.24 LSB in INL and 0.28 LSB in DNL, and every one of the 90 samples passes (yield 1). INL fell by 0.02 to 0.03 LSB and DNL rose by about 0.05 LSB at every corner. The run also changed the source length from 1.83 to 1.82 um and the drain voltage from 1.3 V to the switch node, and the mismatch draws of the extracted array are new with the new layout, so the shift is not the bias alone. The LSB current now spreads with a sigma of 1.4 % at tt (0.057 uA), against 0.54 % with the stand-in, because the mirror fingers and the VCAS diode of the bias cell draw mismatch too. That spread is a gain error of the whole DAC and moves neither INL nor DNL, which are taken against the end-point line.
 
 The same bench was run once outside CI at the crossings of the specification's ranges (``signoff sim signoff/crossings.toml static`` at commit f5ca5d4), 30 samples at each. Every crossing met both limits. The worst figures were 0.296 LSB of INL and 0.173 LSB of DNL at ff, -40 C and 3.63 V with wcs passives, which is the fast corner with other passives, and the passives do not enter an operating point.
 
@@ -99,8 +103,6 @@ The same bench was run once outside CI at the crossings of the specification's r
    * - fs, 27 C, 3.3 V
      - 0.258 LSB
      - 0.148 LSB
-
-The source nets sit at a fixed 1.3 V in this bench. A unary channel puts its switch node nearer 1.55 V at full scale (Design review, R10), so the figures will be taken again with the switch-node voltage of the channel once the channel exists.
 
 The planted fault ``tests/faults/doubled_quad.patch`` draws the bottom-left quad of U8 (rows 1 and 2, columns 1 and 2, the dummy ring being row and column 0) as a second cell, unit_cell_wide, with Mcs and Mcas at 2.06 um, in the layout generator and the schematic alike. The doubled W does not fit the unit row, so every unit of the fault copy is drawn in the taller frame and the row pitch grows from 3.59 um to 4.62 um. LVS of the fault copy still matches. The wide units carry 1.93 times the unit current rather than 2, because of the width dependence of the kit model, so U8 carries about 19.7 units and the DNL at the step from 127 to 128 reads 3.64 LSB at tt without mismatch (``signoff sim signoff/dac8.toml static --corner tt --samples 0`` in a copy of commit 9d00714 with the patch applied). In the sign-off run at commit f5ca5d4 it read 3.32 to 3.84 LSB over the 90 samples and was caught by spec:dnl.
 

@@ -35,35 +35,39 @@ The W and L of Mcs and Mcas come from the sizing code, which reads the kit's mis
 Output impedance
 ----------------
 
-The zout testbench (``benches/zout.sp``) mirrors an ideal 4 uA into the extracted unit cell through a second unit in diode connection, whose VB is taken from its own drain. VCAS comes from a long sg13_hv_pmos diode fed with 4 uA. The same run holds a unary channel at full scale: 16 extracted units feed the extracted switch_pair with the OUTP switch on and OUTP held at 0.255 V. The operating point of that part gives the switch node voltage (sw_v), and the drain of the cell under test is then held there and stepped by 0.1 V each way. zout_ohm is the voltage step over the change of drain current. The bench also prints the unit current, which lies within 0.02 % of 4 uA at every corner, and the current into OUTP (i_switch_ua), which a row of our own holds at 63 uA or more, so that a swapped or open switch pair cannot pass unseen.
+The zout testbench (``benches/zout.sp``) takes VB and VCAS from the extracted bias cell fed by an ideal 16 uA into IREF (note Bias). Until commit c120b36 an ideal 4 uA into a second unit in diode connection set VB, and a long sg13_hv_pmos diode at 4 uA set VCAS. The same run holds a unary channel at full scale: 16 extracted units feed the extracted switch_pair with the OUTP switch on and OUTP held at 0.255 V. The operating point of that part gives the switch node voltage (sw_v), and the drain of the cell under test is then held there and stepped by 0.1 V each way. zout_ohm is the voltage step over the change of drain current. The bench also prints the unit current, and the current into OUTP (i_switch_ua), which a row of our own holds at 63 uA or more, so that a swapped or open switch pair cannot pass unseen.
 
 Until commit 319cadf the drain was held at a fixed 1.3 V. The switch node sits higher (Design review, R10), and the cell's output impedance falls quickly as Mcas runs out of room, so the bench now finds the node in the same run.
 
-.. list-table:: zout at the switch node, ``signoff sim signoff/dac8.toml zout`` at commit 319cadf
+.. list-table:: zout at the switch node, ``signoff sim signoff/dac8.toml zout``
    :header-rows: 1
 
    * - corner
      - switch node
      - unit current
-     - zout
-     - at 1.3 V (commit ed4cb8e)
+     - zout, bias cell (commit c120b36)
+     - zout, stand-in bias (commit 319cadf)
+     - zout at 1.3 V (commit ed4cb8e)
    * - tt
-     - 1.582 V
-     - 4.0003 uA
+     - 1.584 V
+     - 4.064 uA
+     - 1.30 Gohm
      - 1.61 Gohm
      - 1.81 Gohm
    * - slow
-     - 1.558 V
-     - 4.0000 uA
+     - 1.560 V
+     - 4.028 uA
+     - 0.627 Gohm
      - 0.514 Gohm
      - 1.33 Gohm
    * - fast
-     - 1.593 V
-     - 4.0005 uA
+     - 1.596 V
+     - 4.108 uA
+     - 1.40 Gohm
      - 1.77 Gohm
      - 1.84 Gohm
 
-The least margin is at the slow corner, 5.1 times the 100 Mohm limit. The switch width was chosen for it in the note Channel.
+The least margin is at the slow corner, 6.3 times the 100 Mohm limit. The switch width was chosen for it in the note Channel. The bias cell sets VCAS at 0.763 V at the slow corner, where the stand-in gave about 1.1 V, so Mcas has more room there. At tt it sets 1.277 V against the stand-in's 1.176 V, and zout at tt and fast fell by a fifth. The unit current runs 0.7 to 2.7 % over 4 uA with the bias cell. That is a gain error of the whole DAC and moves no INL or DNL figure (note Bias). Commit c120b36 also carries the source length of 1.82 um in place of 1.83 um (note Unit-cell sizing).
 
 The planted fault (``tests/faults/cascode_short.patch``) joins the drain of Mcas to its source in the layout generator and the schematic alike, so LVS still matches and only the testbench sees it. The cell then falls to the output resistance of Mcs alone, under the limit at every corner. With the drain at the switch node it read 50.3 to 78.4 Mohm over tt, slow and fast in the sign-off run at commit 948d3bd (``make signoff``), and 77.9, 63.2 and 88.4 Mohm with the drain at 1.3 V (commit ed4cb8e).
 
