@@ -71,38 +71,47 @@ The deck asks ngspice for the KLU solver. With the default Sparse 1.3 solver one
 
 Both limits are 0.5 LSB, so with the bias cell the margin is 0.24 LSB in INL and 0.28 LSB in DNL, and every one of the 90 samples passes (yield 1). INL fell by 0.02 to 0.03 LSB and DNL rose by about 0.05 LSB at every corner. The run also changed the source length from 1.83 to 1.82 um and the drain voltage from 1.3 V to the switch node, and the mismatch draws of the extracted array are new with the new layout, so the shift is not the bias alone. The LSB current now spreads with a sigma of 1.4 % at tt (0.057 uA), against 0.54 % with the stand-in, because the mirror fingers and the VCAS diode of the bias cell draw mismatch too. That spread is a gain error of the whole DAC and moves neither INL nor DNL, which are taken against the end-point line.
 
-The same bench was run once outside CI at the crossings of the specification's ranges (``signoff sim signoff/crossings.toml static`` at commit f5ca5d4), 30 samples at each. Every crossing met both limits. The worst figures were 0.296 LSB of INL and 0.173 LSB of DNL at ff, -40 C and 3.63 V with wcs passives, which is the fast corner with other passives, and the passives do not enter an operating point.
+The same bench was run once outside CI at the crossings of the specification's ranges, 30 samples at each, with the bias cell at commit c120b36 (``signoff sim signoff/crossings.toml static``) and with the stand-in bias at 1.3 V at commit f5ca5d4. Every crossing met both limits both times. With the bias cell the worst figures were 0.262 LSB of INL and 0.218 LSB of DNL at ff, -40 C and 3.63 V with wcs passives, which is the fast corner with other passives, and the passives do not enter an operating point.
 
 .. list-table:: Worst of 30 mismatch samples at the crossings, extracted dac8_array
    :header-rows: 1
 
    * - crossing
-     - worst INL
-     - worst DNL
+     - worst INL, bias cell
+     - worst DNL, bias cell
+     - worst INL / DNL, stand-in at 1.3 V
    * - ss, -40 C, 2.97 V
-     - 0.284 LSB
-     - 0.165 LSB
+     - 0.254 LSB
+     - 0.211 LSB
+     - 0.284 / 0.165 LSB
    * - ff, 85 C, 2.97 V
-     - 0.245 LSB
-     - 0.139 LSB
+     - 0.226 LSB
+     - 0.187 LSB
+     - 0.245 / 0.139 LSB
    * - ss, -40 C, 3.63 V / 1.08 V
-     - 0.284 LSB
-     - 0.165 LSB
+     - 0.254 LSB
+     - 0.210 LSB
+     - 0.284 / 0.165 LSB
    * - ff, 85 C, 2.97 V / 1.32 V
-     - 0.245 LSB
-     - 0.139 LSB
+     - 0.226 LSB
+     - 0.187 LSB
+     - 0.245 / 0.139 LSB
    * - ss, 85 C, bcs passives
-     - 0.236 LSB
-     - 0.133 LSB
+     - 0.220 LSB
+     - 0.181 LSB
+     - 0.236 / 0.133 LSB
    * - ff, -40 C, wcs passives
-     - 0.296 LSB
-     - 0.173 LSB
+     - 0.262 LSB
+     - 0.218 LSB
+     - 0.296 / 0.173 LSB
    * - sf, 27 C, 3.3 V
-     - 0.263 LSB
-     - 0.151 LSB
+     - 0.239 LSB
+     - 0.198 LSB
+     - 0.263 / 0.151 LSB
    * - fs, 27 C, 3.3 V
-     - 0.258 LSB
-     - 0.148 LSB
+     - 0.236 LSB
+     - 0.195 LSB
+     - 0.258 / 0.148 LSB
 
 The planted fault ``tests/faults/doubled_quad.patch`` draws the bottom-left quad of U8 (rows 1 and 2, columns 1 and 2, the dummy ring being row and column 0) as a second cell, unit_cell_wide, with Mcs and Mcas at 2.06 um, in the layout generator and the schematic alike. The doubled W does not fit the unit row, so every unit of the fault copy is drawn in the taller frame and the row pitch grows from 3.59 um to 4.62 um. LVS of the fault copy still matches. The wide units carry 1.93 times the unit current rather than 2, because of the width dependence of the kit model, so U8 carries about 19.7 units and the DNL at the step from 127 to 128 reads 3.64 LSB at tt without mismatch (``signoff sim signoff/dac8.toml static --corner tt --samples 0`` in a copy of commit 9d00714 with the patch applied). In the sign-off run at commit f5ca5d4 it read 3.32 to 3.84 LSB over the 90 samples and was caught by spec:dnl.
 
