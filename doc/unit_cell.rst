@@ -76,37 +76,46 @@ The tt figure was compared once with a hand calculation from the operating point
 Crossings
 ---------
 
-The zout bench was also run once outside CI at the crossings of the specification's ranges, with ``signoff sim signoff/crossings.toml zout`` on the extracted cells at commit 7ade5fb, with the drain at the switch node that each crossing gives. The least figure was 0.514 Gohm, at ss and 85 C with bcs passives, and every crossing met the limit. At commit 1ab760e, with the drain at 1.3 V, the least was 1.33 Gohm at the same crossing.
+The zout bench was also run once outside CI at the crossings of the specification's ranges (``signoff sim signoff/crossings.toml zout``) on the extracted cells, with the drain at the switch node that each crossing gives: with the bias cell at commit c120b36, and with the stand-in bias at commit 7ade5fb. With the bias cell the least figure was 0.627 Gohm, at ss and 85 C with bcs passives, and every crossing met the limit. At commit 1ab760e, with the stand-in and the drain at 1.3 V, the least was 1.33 Gohm at the same crossing.
 
-.. list-table:: zout at the crossings, extracted unit_cell and switch_pair
+.. list-table:: zout at the crossings, extracted unit_cell, switch_pair and bias
    :header-rows: 1
 
    * - crossing
-     - switch node
-     - zout
+     - switch node, bias cell
+     - zout, bias cell
+     - zout, stand-in bias
    * - ss, -40 C, 2.97 V
-     - 1.586 V
+     - 1.587 V
+     - 0.954 Gohm
      - 1.16 Gohm
    * - ff, 85 C, 2.97 V
-     - 1.426 V
+     - 1.428 V
+     - 1.05 Gohm
      - 1.08 Gohm
    * - ss, -40 C, 3.63 V / 1.08 V
-     - 1.736 V
+     - 1.739 V
+     - 1.23 Gohm
      - 1.61 Gohm
    * - ff, 85 C, 2.97 V / 1.32 V
-     - 1.426 V
+     - 1.428 V
+     - 1.05 Gohm
      - 1.08 Gohm
    * - ss, 85 C, bcs passives
-     - 1.558 V
+     - 1.560 V
+     - 0.627 Gohm
      - 0.514 Gohm
    * - ff, -40 C, wcs passives
-     - 1.593 V
+     - 1.596 V
+     - 1.40 Gohm
      - 1.77 Gohm
    * - sf, 27 C, 3.3 V
-     - 1.547 V
+     - 1.549 V
+     - 1.36 Gohm
      - 1.67 Gohm
    * - fs, 27 C, 3.3 V
-     - 1.616 V
+     - 1.619 V
+     - 1.24 Gohm
      - 1.54 Gohm
 
 The crossings row stays pending until every block has had its shortest bench run there.
