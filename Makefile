@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build map check-layout signoff test unit sizing sizing-mc clean
+.PHONY: all build map check-layout floorplan signoff test unit sizing sizing-mc clean
 
 all: build
 
@@ -22,6 +22,10 @@ map: $(PYTHON)
 
 check-layout: build
 	$(PYTHON) -m pocketarray.check.layout build/gds/dac8_array.gds
+
+# Sizes of the array, the matrix and the bias, and the planned bounding box of dac8_core
+floorplan: build
+	$(PYTHON) -m pocketarray.floorplan
 
 sizing: $(PYTHON)
 	$(PYTHON) -m pocketarray.sizing --write designs/dac8.toml

@@ -13,8 +13,9 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
-| latch, retimer, level_shifter | first two stages of a channel at the 3.75 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
+| latch, retimer, level_shifter | first two stages of a channel at the 3.74 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
 | driver, switch_pair, channel_unary, channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
+| bias | IREF mirror, four reference unit cells for VB, a PMOS diode for VCAS and MIM capacitors over the devices, clean in DRC and LVS, operating-point deck at any corner (`make design-bias_op CORNER=slow`); the zout, static and channel testbenches take their bias from it |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
 ## Commands
@@ -28,7 +29,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and `make sizing-mc` compares its predicted sigma with a Monte Carlo run. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance.
+`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and `make sizing-mc` compares its predicted sigma with a Monte Carlo run. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
 
 ## Sign-off
 
@@ -39,7 +40,7 @@ The project needs the sign-off command `signoff`, installed on the machine. Its 
 | folder | contents |
 |---|---|
 | `pocketarray/tech/sg13g2` | laygo2 technology, PCell devices, GDS export |
-| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter, driver, switch_pair, channel) |
+| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter, driver, switch_pair, channel, bias) |
 | `pocketarray/primitives` | guard rings, tap strips |
 | `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static, shifter and channel benches |
 | `designs` | design parameters |
