@@ -17,8 +17,14 @@ CELLS = {
     "level_shifter": level_shifter,
     "driver": driver,
     "switch_pair": switch_pair.variant("switch_pair"),
+    "switch_pair_b3": switch_pair.variant("switch_pair_b3"),
+    "switch_pair_b2": switch_pair.variant("switch_pair_b2"),
+    "switch_pair_b1": switch_pair.variant("switch_pair_b1"),
     "switch_pair_b0": switch_pair.variant("switch_pair_b0"),
     "channel_unary": channel.variant("channel_unary"),
+    "channel_b3": channel.variant("channel_b3"),
+    "channel_b2": channel.variant("channel_b2"),
+    "channel_b1": channel.variant("channel_b1"),
     "channel_b0": channel.variant("channel_b0"),
 }
 NEEDS = {
@@ -28,8 +34,14 @@ NEEDS = {
     "level_shifter": ["dac8_array"],
     "driver": ["dac8_array"],
     "switch_pair": ["dac8_array"],
+    "switch_pair_b3": ["dac8_array"],
+    "switch_pair_b2": ["dac8_array"],
+    "switch_pair_b1": ["dac8_array"],
     "switch_pair_b0": ["dac8_array"],
     "channel_unary": ["retimer", "level_shifter", "driver", "switch_pair"],
+    "channel_b3": ["retimer", "level_shifter", "driver", "switch_pair_b3"],
+    "channel_b2": ["retimer", "level_shifter", "driver", "switch_pair_b2"],
+    "channel_b1": ["retimer", "level_shifter", "driver", "switch_pair_b1"],
     "channel_b0": ["retimer", "level_shifter", "driver", "switch_pair_b0"],
 }
 
