@@ -124,7 +124,7 @@ We hold the resulting error of the full-scale current, 255 gm(Mcs) dVB, under 0.
      - 0.38 / 0.22
      - 0.39 / 0.23
 
-The estimate takes every step as complete, while the switch node rises and falls back within about a nanosecond. A scratch transient at slow with trial capacitors of 20 x 5 um and 5 x 5 um, and 255 units kicked together through a multiplier, moved VCAS by 12.0 mV and VB by 0.26 mV, where the same arithmetic gives 15.3 mV and 0.34 mV, so the estimate is on the safe side. That run was not kept as a deck.
+The estimate takes every step as complete, while the switch node rises and falls back within about a nanosecond. A scratch transient at slow with trial capacitors of 20 x 5 um and 5 x 5 um, and 255 units kicked together through one instance with m = 255, moved VCAS by 12.0 mV and VB by 0.26 mV, where the same arithmetic gives 15.3 mV and 0.34 mV, so the estimate is on the safe side. That run was not kept as a deck. Its multiplier is the kind that our own decks avoid, because ngspice can drop it silently. Had it been dropped here, the steps would have come out about 255 times smaller than the arithmetic, not within a quarter of it.
 
 Bias voltages and margins
 -------------------------

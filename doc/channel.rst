@@ -342,7 +342,7 @@ lv_vmax_v read 1.267, 1.166 and 1.370 V at tt, slow and fast, in the retimer as 
 - The B0 channel's SW sits 35 mV below the unary channel's at tt and 51 mV at fast, although its switches are scaled with its current. They are 0.375 um fingers against 6 um, and we take the difference to come from the models' width dependence. No run has separated it.
 - The B0 delay is 0.3 ns longer than the unary delay. A likely cause is that its dummies, with source and drain at VDDA, stay inverted up to about 2 V on the gate, so GP and GN carry more charge above the turn-off region than in the unary channel. This too was not checked by a run of its own, and the matrix bench will measure the spread between channels.
 
-The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.44 / 1.38 um, about twice the strength, in the design file, so LVS still matches. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with that change, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV. It is caught by channel_current.
+The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.43 / 1.38 um, about twice the strength, in the design file, so LVS still matches. These are the widest and shortest pull-ups that the driver generator draws at the 3.74 um pitch; the first version of the patch took 0.44 um, which stopped fitting when the pitch fell from 3.75 um. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with 0.44 um, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV, and on a copy of commit f261fe4 with 0.43 um and the bias cell to 0.937 and 68 mV. It is caught by channel_current.
 
 Crossings
 ---------

@@ -12,8 +12,9 @@ Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
 its zout testbench, dac8_array with its unit map, gradient and static
 testbenches and own layout check, and the first two stages of a channel,
 the retimer and the level shifter with their shifter testbench, and the
-driver, the switch pair and the channel column with the channel testbench,
-all through sign-off DRC, LVS and extraction, with six planted faults. A test that belongs to a later part is
+driver, the switch pair and the channel column for all five currents with the
+channel testbench, and the bias cell, all through sign-off DRC, LVS and
+extraction, with six planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
@@ -59,8 +60,8 @@ Findings on the dac8 plan
        abutted units form tie rows. The reference units of the bias cell are
        the same cell.
      - ``signoff run signoff/dac8.toml``, DRC (LU.a included) and LVS on
-       unit_cell and dac8_array. The bias cell is not built yet, so its DRC
-       and LVS are not run.
+       unit_cell, dac8_array and bias, whose four reference units are
+       instances of unit_cell with its tie strip.
    * - R3
      - A crossing below VDDA/2 is too high. The switch stops conducting once
        its gate passes SW - \|Vth,sw\|, about 0.2 to 0.3 V at the slow
@@ -93,11 +94,16 @@ Findings on the dac8 plan
        so that the array is about 70 um by 36 um, the channels are columns
        of about 3.7 um and the bias cell sits beside the matrix, for about
        8,200 um2.
-     - Not built yet. Planned is a unit test of the floorplan code, which
-       prints the width and height of every part, and the area_um2 of the
-       first drawn dac8_core. The drawn dac8_array is 71.36 um wide, as
-       planned, but 72.80 um tall against the planned 36 um, because the
-       unit pitch is 3.59 um in y (current-source array note).
+     - The floorplan code (``make floorplan``, ``pocketarray/floorplan.py``)
+       prints the width, height and area of the array, the matrix and the
+       bias and the planned bounding box of dac8_core, with the bias where
+       it adds least, and ``tests/test_floorplan.py`` holds its arithmetic
+       against hand values. dac8_matrix is not built yet, so no plan of the
+       whole core has been printed. The drawn dac8_array is 71.18 um wide
+       and 72.80 um tall against the planned 36 um, because the unit pitch
+       is 3.59 um in y (current-source array note), and the bias is 31.64 x
+       6.61 um with its capacitors over the devices (note Bias). The
+       area_um2 of the first drawn dac8_core is not built yet.
    * - R5
      - At W = 1 um the unit column pitch is about 1.5 um, so a doubled 2 um
        device overlaps the next column and merges diffusions. LVS fails and
@@ -175,7 +181,12 @@ Findings on the dac8 plan
        0.514 Gohm at the nine crossings (``signoff sim
        signoff/crossings.toml zout`` at commit 7ade5fb). SW agrees with a
        hand estimate of Vsg with body effect within 1 mV at tt (``make
-       design-switch_hand`` at commit 319cadf).
+       design-switch_hand`` at commit 319cadf). With VB and VCAS from the
+       extracted bias cell (commit c120b36): zout 1.30, 0.627 and 1.40 Gohm
+       at tt, slow and fast, and at least 0.627 Gohm at the nine crossings.
+       The static bench now holds every source net at the switch node of a
+       unary channel from the same run, and the sizing's DC run holds the
+       drain at 1.58 V.
    * - R11
      - The sum of the currents at OUTP and OUTN carries the switches' gate
        charge, so it dips to 0.78 of I_channel even with an ideal crossover,
