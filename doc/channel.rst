@@ -540,6 +540,17 @@ The driver adds little spread to that of the retimer and shifter, and the unary 
 
 The B0 channel is also late on average, by 0.35 ns against the unary channel. That is a systematic skew and not a spread. If every binary channel lagged by as much, the same estimate over the binary weights alone, with a sum of squares of 85, gives 4.7e-4, or 66.6 dBc. The matrix bench will measure the delay of all 19 channels, and a trim of the binary channels might remove the offset if it matters.
 
+Skew budget for the matrix
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matrix bench will give every channel the same D and measure the delay of each of the 19 channels from the falling CLK edge to its gate crossing. Its post script ``pocketarray.measure.skew`` turns those delays into the spur that they put beside the tone of the dynamic bench. A channel of n units that switches d late leaves the differential output at its old value for d, an error pulse of area 2 n I_LSB d. The script takes the 128 codes of the dynamic bench (17 cycles, amplitude 127.5 LSB), finds every switching event, takes each channel's delay against the mean of the unary channels, and sums the exact Fourier series of the pulses over the record. It prints the tone (255 I_LSB differential) over the largest error line from bin 1 to fs/2, the tone's own bin left out, as skew_sfdr_db for each direction and the worse of the two. Its tests hold a delay common to all channels against the hand value of the staircase's carrier times omega d, a doubled skew at 6.0 dB less, a case just under and just over 60 dB, and refusals of a missing, doubled or garbled delay.
+
+The limit comes from the SFDR row. The ideal codes already put the largest spur at 57.4 dB (Design review, R8), 1.35e-3 of the tone. If the other errors add in phase with it, 50 dB (3.16e-3) leaves them 1.81e-3. A direction difference of 60 ps in every channel takes 5.6e-4 (Design review, R12), and we keep 2.5e-4 for the static mismatch of the currents, which leaves 1.0e-3, or 60 dB, for the skew between channels. The planned row holds skew_sfdr_db at 60 dB or more at tt, slow and fast.
+
+A bare spread of the delays is not held, because it says little about the spur. With every event of every channel in phase, a spread D can give at most f_out E D / 127.5, where E = 542.7 is the unit-weighted number of switching events in one period of the tone (two for each unary line, and 74, 74, 58 and 62 in the 17 periods for B3 to B0). For 60 dB that allows only 35 ps, while a scratch run of the matrix bench on schematic cells with a schematic clock buffer at tt (not kept, because dac8_matrix is not built) gave equal delays for the 15 unary channels and B3, B2, B1 and B0 late by 222, 345, 407 and 438 ps. That is a spread of 438 ps, yet the post script reads 66.0 dB from those delays, because the late channels carry few units.
+
+The lag grows with the width of each binary channel's dummy fingers, 222 ps at 6 um of dummy and 438 ps at 11.25 um, in proportion within 5 %. The dummies sit with source and drain at VDDA, so their channel stays inverted down to about VDDA less a threshold, while a real switch turns off 0.4 V above VSS (note Switch pair). A falling gate of a binary channel therefore carries the dummy's channel charge over most of its swing, and it crosses later. The 66 dB leaves 6 dB against the planned row, and a fix would belong to the switch pair.
+
 Known limits
 ------------
 
@@ -549,7 +560,7 @@ Known limits
 - The column is 45.6 um tall against an aim of about 30 um. The switch pair's 12 um of fingers stand in two-gate rows, and the 2 um pull-ups of the driver take 5.1 um. A row of three gates, or switch fingers turned by 90 degrees, would save some 4 um.
 - The lower NMOS rows of the driver reach their ptaps through about 8 um of substrate. DRC has no rule against it.
 - Each switch gate is contacted at one end only, so the far ends of the dummies lie about 14 um of poly away.
-- The zout and channel benches use the stand-in bias of the zout bench, an ideal 4 uA into a unit in diode connection and a long PMOS diode for VCAS. The bias cell will replace it.
+- The zout, static and channel benches take VB and VCAS from the extracted bias cell since commit c120b36. The channel figures above and the crossings were taken with the earlier stand-in bias, an ideal 4 uA into a unit in diode connection and a long PMOS diode for VCAS. A run at commit c120b36 with the bias cell (``signoff sim signoff/dac8.toml channel``) met every channel row, with the least cascode current at 0.976 and the largest SW rise at 20 mV, both at fast.
 - The SW strap of the switch pair is 290 nm of Metal2 for 64 uA. It was not sized against the kit's current-density figures, which we could not read on this machine.
 - The extracted shifter keeps each input device as two 1 um fingers, which LVS merges.
 - The ntap of the shifter and each cascode gate have one contact.
