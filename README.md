@@ -14,7 +14,7 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
 | latch, retimer, level_shifter | first two stages of a channel at the 3.74 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
-| driver, switch_pair, channel_unary, channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
+| driver, switch_pair, channel_unary, channel_b3 to channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column for each of the five currents, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
 | bias | IREF mirror, four reference unit cells for VB, a PMOS diode for VCAS and MIM capacitors over the devices, clean in DRC and LVS, operating-point deck at any corner (`make design-bias_op CORNER=slow`); the zout, static and channel testbenches take their bias from it |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
