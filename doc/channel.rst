@@ -551,6 +551,11 @@ A bare spread of the delays is not held, because it says little about the spur. 
 
 The lag grows with the width of each binary channel's dummy fingers, 222 ps at 6 um of dummy and 438 ps at 11.25 um, in proportion within 5 %. The dummies sit with source and drain at VDDA, so their channel stays inverted down to about VDDA less a threshold, while a real switch turns off 0.4 V above VSS (note Switch pair). A falling gate of a binary channel therefore carries the dummy's channel charge over most of its swing, and it crosses later. The 66 dB leaves 6 dB against the planned row, and a fix would belong to the switch pair.
 
+Planned core area
+~~~~~~~~~~~~~~~~~
+
+dac8_matrix is not built, so the floorplan code (``pocketarray.floorplan.core_plan``) has only been run on the built array and bias and a planned matrix. The matrix is planned as 19 channel pitches, a strip of three supply straps of 3.0 um at one end and a clock buffer one pitch wide at the other, 77.80 x 45.605 um. With the bus strip of 5 um between the array and the matrix, the code puts the bias under the matrix and plans dac8_core at 77.80 x 130.02 um, 10,115 um2, against the 20,000 um2 of the core_area row. The bias beside the matrix would make the box 109.44 um wide and 13,505 um2. The inputs were the array and the bias as built at commit 4a3fffd (71.18 x 72.80 um and 31.64 x 6.61 um). The matrix is wider than the array by the strap strip and the buffer, so the core is 6.6 um wider than the array.
+
 Known limits
 ------------
 
