@@ -56,9 +56,18 @@ def test_states_decode_unary_and_binary():
         skew.states(256)
 
 
-def test_equal_delays_make_no_spur():
-    sfdr, _ = skew.skew_sfdr([2e-9] * 19, PERIOD)
-    assert sfdr > 200
+def test_equal_delays_are_refused():
+    # a deck that probed one channel under every name would print 19 equal delays and no spur
+    with pytest.raises(skew.SkewError, match="all 19 delays are equal"):
+        skew.skew_sfdr([2e-9] * 19, PERIOD)
+
+
+def test_one_delay_apart_reads_a_spur():
+    delays = [2e-9] * 19
+    delays[18] += 1e-15
+    # B0 alone 345 ps late reads 85.0 dB, so 1 fs reads 20 log10(345000) dB more
+    sfdr, _ = skew.skew_sfdr(delays, PERIOD)
+    assert sfdr == pytest.approx(85.0 + 20 * math.log10(345e-12 / 1e-15), abs=0.1)
 
 
 def test_late_binary_channels():
@@ -142,7 +151,7 @@ def test_delay_given_twice_fails(tmp_path):
 
 def test_no_folder_or_clock_fails(tmp_path, capsys):
     assert skew.main([], environ={}) == 1
-    write_log(tmp_path, [2e-9] * 19, [2e-9] * 19)
+    write_log(tmp_path, [2e-9 + d for d in LATE_BINARY], [2e-9 + d for d in LATE_BINARY])
     assert skew.main(["--folder", str(tmp_path)], environ={}) == 1
     assert skew.main(["--folder", str(tmp_path), "--fclk", "fast"], environ={}) == 1
 

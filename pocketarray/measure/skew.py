@@ -81,13 +81,14 @@ def skew_sfdr(delays, period, samples=SAMPLES, cycles=CYCLES):
         raise SkewError(f"need {len(sequence.SOURCES)} finite delays, not {delays!r}")
     if period <= 0:
         raise SkewError(f"a clock period of {period} s")
+    if np.ptp(values) == 0:
+        raise SkewError("all 19 delays are equal to the last digit, as a deck that probes one channel for "
+                        "every name would give")
     relative = values - values[:len(sequence.UNARY)].mean()
     lines = error_lines(relative, codes(samples, cycles), period, samples // 2)
     lines[cycles] = 0
     lines[0] = 0
     worst = int(np.argmax(lines))
-    if lines[worst] == 0:
-        return math.inf, worst
     return 20 * math.log10(FULL_SCALE / lines[worst]), worst
 
 
