@@ -3,7 +3,8 @@ import sys
 
 from . import design as design_file
 from . import sequence
-from .cells import bias, channel, dac8_array, driver, latch, level_shifter, retimer, switch_pair, unit_cell
+from .blocks import dac8_matrix
+from .cells import bias, channel, clock_buffer, dac8_array, driver, latch, level_shifter, retimer, switch_pair, unit_cell
 from .netlist import render
 from .tech.sg13g2 import devices as kit_devices
 from .tech.sg13g2.export import export
@@ -27,6 +28,8 @@ CELLS = {
     "channel_b1": channel.variant("channel_b1"),
     "channel_b0": channel.variant("channel_b0"),
     "bias": bias,
+    "clock_buffer": clock_buffer,
+    "dac8_matrix": dac8_matrix,
 }
 NEEDS = {
     "dac8_array": ["unit_cell"],
@@ -45,6 +48,8 @@ NEEDS = {
     "channel_b1": ["retimer", "level_shifter", "driver", "switch_pair_b1"],
     "channel_b0": ["retimer", "level_shifter", "driver", "switch_pair_b0"],
     "bias": ["unit_cell"],
+    "clock_buffer": ["channel_unary"],
+    "dac8_matrix": ["channel_unary", "channel_b3", "channel_b2", "channel_b1", "channel_b0", "clock_buffer"],
 }
 
 

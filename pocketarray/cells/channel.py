@@ -67,10 +67,10 @@ def read_cell(name, build=BUILD):
     return layout, cell
 
 
-def pins(layout, cell):
+def pins(layout, cell, layers=("Metal1", "Metal2", "Metal3")):
     """Every labelled pin box of a cell's top level as (net, layer, box)."""
     found = []
-    for layer in ("Metal1", "Metal2", "Metal3"):
+    for layer in layers:
         shapes = list(cell.shapes(layout.layer(NUMBERS[layer], 2)).each())
         for text in (shape for shape in shapes if shape.is_text()):
             boxes = [shape.box for shape in shapes if shape.is_box() and shape.box.contains(text.text_pos)]
