@@ -340,7 +340,7 @@ lv_vmax_v read 1.267, 1.166 and 1.370 V at tt, slow and fast, in the retimer as 
 - The gates cross between 39 and 103 mV. The hand deck's threshold with body effect at tt is 1.175 V, so a switch turns off once its gate passes SW - 1.175 V = 0.41 V, four times the highest crossing. The rows on SW and on the cascode current show the same at every corner, since a switch that turned off early would let SW rise.
 - The tightest row is the cascode current at the fast corner, 0.976 for the unary channel falling back to OUTN, 0.026 over the limit.
 - The B0 channel's SW sits 35 mV below the unary channel's at tt and 51 mV at fast, although its switches are scaled with its current. They are 0.375 um fingers against 6 um, and we take the difference to come from the models' width dependence. No run has separated it.
-- The B0 delay is 0.3 ns longer than the unary delay. A likely cause is that its dummies, with source and drain at VDDA, stay inverted up to about 2 V on the gate, so GP and GN carry more charge above the turn-off region than in the unary channel. This too was not checked by a run of its own, and the matrix bench will measure the spread between channels.
+- The B0 delay is 0.3 ns longer than the unary delay. A likely cause is that its dummies, with source and drain at VDDA, stay inverted up to about 2 V on the gate, so GP and GN carry more charge above the turn-off region than in the unary channel. This was not checked by a run of its own. The matrix bench measures the delay of every channel, and the binary channels' lag there grows in proportion to their dummy width (Skew budget for the matrix, below).
 
 The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.43 / 1.38 um, about twice the strength, in the design file, so LVS still matches. These are the widest and shortest pull-ups that the driver generator draws at the 3.74 um pitch; the first version of the patch took 0.44 um, which stopped fitting when the pitch fell from 3.75 um. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with 0.44 um, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV, and on a copy of commit f261fe4 with 0.43 um and the bias cell to 0.937 and 68 mV. It is caught by channel_current.
 
@@ -538,30 +538,56 @@ This skew covers the retimer and the shifter only. The channel bench measures th
 
 The driver adds little spread to that of the retimer and shifter, and the unary channels, which carry almost all of the sum of squares, spread by 14.5 ps at most. By the estimate above this gives 1.34e-4, or 77.5 dBc for a typical spur at 6.64 MHz. Taking the B0 figure of 21.0 ps for every channel gives 74.3 dBc. Both stay far from the 50 dB limit.
 
-The B0 channel is also late on average, by 0.35 ns against the unary channel. That is a systematic skew and not a spread. If every binary channel lagged by as much, the same estimate over the binary weights alone, with a sum of squares of 85, gives 4.7e-4, or 66.6 dBc. The matrix bench will measure the delay of all 19 channels, and a trim of the binary channels might remove the offset if it matters.
+The B0 channel is also late on average, by 0.35 ns against the unary channel. That is a systematic skew and not a spread. If every binary channel lagged by as much, the same estimate over the binary weights alone, with a sum of squares of 85, gives 4.7e-4, or 66.6 dBc. The matrix bench measures the delay of all 19 channels, and from them the post script reads 68.5 dBc at tt (Skew budget for the matrix, below), so no trim is needed for the SFDR row.
 
 Skew budget for the matrix
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The matrix bench will give every channel the same D and measure the delay of each of the 19 channels from the falling CLK edge to its gate crossing. Its post script ``pocketarray.measure.skew`` turns those delays into the spur that they put beside the tone of the dynamic bench. A channel of n units that switches d late leaves the differential output at its old value for d, an error pulse of area 2 n I_LSB d. The script takes the 128 codes of the dynamic bench (17 cycles, amplitude 127.5 LSB), finds every switching event, takes each channel's delay against the mean of the unary channels, and sums the exact Fourier series of the pulses over the record. It prints the tone (255 I_LSB differential) over the largest error line from bin 1 to fs/2, the tone's own bin left out, as skew_sfdr_db for each direction and the worse of the two. Its tests hold a delay common to all channels against the hand value of the staircase's carrier times omega d, a doubled skew at 6.0 dB less, a case just under and just over 60 dB, and refusals of a missing, doubled or garbled delay.
+The matrix bench gives every channel the same D and measure the delay of each of the 19 channels from the falling CLK edge to its gate crossing. Its post script ``pocketarray.measure.skew`` turns those delays into the spur that they put beside the tone of the dynamic bench. A channel of n units that switches d late leaves the differential output at its old value for d, an error pulse of area 2 n I_LSB d. The script takes the 128 codes of the dynamic bench (17 cycles, amplitude 127.5 LSB), finds every switching event, takes each channel's delay against the mean of the unary channels, and sums the exact Fourier series of the pulses over the record. It prints the tone (255 I_LSB differential) over the largest error line from bin 1 to fs/2, the tone's own bin left out, as skew_sfdr_db for each direction and the worse of the two. Its tests hold a delay common to all channels against the hand value of the staircase's carrier times omega d, a doubled skew at 6.0 dB less, a case just under and just over 60 dB, and refusals of a missing, doubled or garbled delay.
 
-The limit comes from the SFDR row. The ideal codes already put the largest spur at 57.4 dB (Design review, R8), 1.35e-3 of the tone. If the other errors add in phase with it, 50 dB (3.16e-3) leaves them 1.81e-3. A direction difference of 60 ps in every channel takes 5.6e-4 (Design review, R12), and we keep 2.5e-4 for the static mismatch of the currents, which leaves 1.0e-3, or 60 dB, for the skew between channels. The planned row holds skew_sfdr_db at 60 dB or more at tt, slow and fast.
+The limit comes from the SFDR row. The ideal codes already put the largest spur at 57.4 dB (Design review, R8), 1.35e-3 of the tone. If the other errors add in phase with it, 50 dB (3.16e-3) leaves them 1.81e-3. A direction difference of 60 ps in every channel takes 5.6e-4 (Design review, R12), and we keep 2.5e-4 for the static mismatch of the currents, which leaves 1.0e-3, or 60 dB, for the skew between channels. The row matrix_skew holds skew_sfdr_db at 60 dB or more at tt, slow and fast.
 
-A bare spread of the delays is not held, because it says little about the spur. With every event of every channel in phase, a spread D can give at most f_out E D / 127.5, where E = 542.7 is the unit-weighted number of switching events in one period of the tone (two for each unary line, and 74, 74, 58 and 62 in the 17 periods for B3 to B0). For 60 dB that allows only 35 ps, while a scratch run of the matrix bench on schematic cells with a schematic clock buffer at tt (not kept, because dac8_matrix is not built) gave equal delays for the 15 unary channels and B3, B2, B1 and B0 late by 222, 345, 407 and 438 ps. That is a spread of 438 ps, yet the post script reads 66.0 dB from those delays, because the late channels carry few units.
+A bare spread of the delays is not held, because it says little about the spur. With every event of every channel in phase, a spread D can give at most f_out E D / 127.5, where E = 542.7 is the unit-weighted number of switching events in one period of the tone (two for each unary line, and 74, 74, 58 and 62 in the 17 periods for B3 to B0). For 60 dB that allows only 35 ps, while the matrix bench on the extracted dac8_matrix at tt (``signoff sim signoff/dac8.toml matrix`` at commit 3190228) gives the 15 unary channels within 26 ps of each other and B3, B2, B1 and B0 late by 164, 259, 308 and 318 ps on the up step. That is a spread of 342 ps, yet the post script reads 68.5 dB from those delays, because the late channels carry few units. The figures of all three corners are in the Switch matrix note.
 
-The lag grows with the width of each binary channel's dummy fingers, 222 ps at 6 um of dummy and 438 ps at 11.25 um, in proportion within 5 %. The dummies sit with source and drain at VDDA, so their channel stays inverted down to about VDDA less a threshold, while a real switch turns off 0.4 V above VSS (note Switch pair). A falling gate of a binary channel therefore carries the dummy's channel charge over most of its swing, and it crosses later. The 66 dB leaves 6 dB against the planned row, and a fix would belong to the switch pair.
+The lag grows with the width of each binary channel's dummy fingers, from 164 ps at 6 um of dummy to 318 ps at 11.25 um (tt, up step), in proportion within 7 %. The dummies sit with source and drain at VDDA, so their channel stays inverted down to about VDDA less a threshold, while a real switch turns off 0.4 V above VSS (note Switch pair). A falling gate of a binary channel therefore carries the dummy's channel charge over most of its swing, and it crosses later. The 68.5 dB leaves 8.5 dB against the row, and a fix would belong to the switch pair.
 
 Planned core area
 ~~~~~~~~~~~~~~~~~
 
-dac8_matrix is not built, so the floorplan code (``pocketarray.floorplan.core_plan``) has only been run on the built array and bias and a planned matrix. The matrix is planned as 19 channel pitches, a strip of three supply straps of 3.0 um at one end and a clock buffer one pitch wide at the other, 77.80 x 45.605 um. With the bus strip of 5 um between the array and the matrix, the code puts the bias under the matrix and plans dac8_core at 77.80 x 130.02 um, 10,115 um2, against the 20,000 um2 of the core_area row. The bias beside the matrix would make the box 109.44 um wide and 13,505 um2. The inputs were the array and the bias as built at commit 4a3fffd (71.18 x 72.80 um and 31.64 x 6.61 um). The matrix is wider than the array by the strap strip and the buffer, so the core is 6.6 um wider than the array.
+The floorplan code (``pocketarray.floorplan.core_plan``, ``make floorplan``) reads the built array, matrix and bias and plans the bounding box of dac8_core for each place of the bias. At commit 3190228 it prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - width (um)
+     - height (um)
+     - area (um2)
+   * - dac8_array
+     - 71.180
+     - 72.800
+     - 5,181.9
+   * - dac8_matrix
+     - 74.800
+     - 45.605
+     - 3,411.3
+   * - bias
+     - 31.640
+     - 6.610
+     - 209.1
+   * - dac8_core, planned, bias under the matrix
+     - 74.800
+     - 130.015
+     - 9,725.1
+
+The plan takes a bus strip of 5 um between the array and the matrix and puts the bias under the matrix, against the 20,000 um2 of the core_area row. The bias beside the matrix would make the box 106.44 um wide and 13,135 um2. The matrix is wider than the array by the clock buffer's column, so the core is 3.62 um wider than the array. The earlier plan with a planned matrix of 77.80 um, which allowed a strip of supply straps, gave 10,115 um2. The built matrix joins its supplies over the buffer column and needs no strip.
 
 Known limits
 ------------
 
 - In the shifter bench a 10 fF load stands for the driver, and the channel bench has the real one. The clock is ideal with 100 ps edges in both, and the clock buffer's edges will move the delays.
-- The channel cells are checked in DRC with the retimer, shifter, driver and switch pair stacked, but signoff checks side-by-side abutment only for row cells, so no committed run puts two channels next to each other. Runs outside the repository put six switch pairs of both sizes side by side, and a shifter with the driver two channels wide, and both were clean. The dac8_matrix will be checked whole.
-- The supply rails inside a channel are joined only along the row (Layout above). The matrix must join them, and until then the channel's LVS and benches take the pieces of VDDD, VDDA and VSS as one net each.
+- The channel cells are checked in DRC with the retimer, shifter, driver and switch pair stacked, but signoff checks side-by-side abutment only for row cells, so no committed run puts two channels next to each other. Runs outside the repository put six switch pairs of both sizes side by side, and a shifter with the driver two channels wide, and both were clean. dac8_matrix, with all 19 channels side by side, is clean in DRC and LVS (Switch matrix note).
+- The supply rails inside a channel are joined only along the row (Layout above). dac8_matrix joins them over its buffer column, and the channel's own LVS and benches take the pieces of VDDD, VDDA and VSS as one net each.
 - The column is 45.6 um tall against an aim of about 30 um. The switch pair's 12 um of fingers stand in two-gate rows, and the 2 um pull-ups of the driver take 5.1 um. A row of three gates, or switch fingers turned by 90 degrees, would save some 4 um.
 - The lower NMOS rows of the driver reach their ptaps through about 8 um of substrate. DRC has no rule against it.
 - Each switch gate is contacted at one end only, so the far ends of the dummies lie about 14 um of poly away.

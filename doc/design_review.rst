@@ -13,8 +13,9 @@ its zout testbench, dac8_array with its unit map, gradient and static
 testbenches and own layout check, and the first two stages of a channel,
 the retimer and the level shifter with their shifter testbench, and the
 driver, the switch pair and the channel column for all five currents with the
-channel testbench, and the bias cell, all through sign-off DRC, LVS and
-extraction, with six planted faults. A test that belongs to a later part is
+channel testbench, the bias cell, and the switch matrix with its clock
+buffer and its clock and matrix testbenches, all through sign-off DRC, LVS
+and extraction, with six planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
@@ -98,12 +99,12 @@ Findings on the dac8 plan
        prints the width, height and area of the array, the matrix and the
        bias and the planned bounding box of dac8_core, with the bias where
        it adds least, and ``tests/test_floorplan.py`` holds its arithmetic
-       against hand values. dac8_matrix is not built yet, so no plan of the
-       whole core has been printed. The drawn dac8_array is 71.18 um wide
-       and 72.80 um tall against the planned 36 um, because the unit pitch
-       is 3.59 um in y (current-source array note), and the bias is 31.64 x
-       6.61 um with its capacitors over the devices (note Bias). The
-       area_um2 of the first drawn dac8_core is not built yet.
+       against hand values. At commit 3190228 it plans dac8_core at 74.80 x
+       130.02 um, 9,725 um2, with the bias under the matrix, from the built
+       dac8_array (71.18 x 72.80 um, taller than the planned 36 um because
+       the unit pitch is 3.59 um in y), dac8_matrix (74.80 x 45.605 um) and
+       bias (31.64 x 6.61 um). The area_um2 of the first drawn dac8_core is
+       not built yet.
    * - R5
      - At W = 1 um the unit column pitch is about 1.5 um, so a doubled 2 um
        device overlaps the next column and merges diffusions. LVS fails and
@@ -144,9 +145,13 @@ Findings on the dac8 plan
      - CLK is shielded from OUTP and OUTN by VSS, the band is 0.5 LSB of the
        differential output (1 mV) and the search runs to the next falling
        edge, so feedthrough counts.
-     - Not built yet. Planned is the settling bench on the extracted
-       dac8_core at tt, slow and fast, printing settle_ns and the peak
-       deviation between 10 and 20 ns.
+     - In dac8_matrix the CK and CKB lines run at 2.6 to 3.8 um and OUTP
+       and OUTN at 30.6 to 32.8 um, with the VSS and VDDA rails of the
+       level shifter and driver between them, and the sign-off extraction
+       at commit 3190228 writes no capacitance between a clock net and an
+       output (Switch matrix note). Not built yet is the settling bench on
+       the extracted dac8_core at tt, slow and fast, printing settle_ns and
+       the peak deviation between 10 and 20 ns.
    * - R8
      - The hand value of 57.4 dB is the spectrum of the 128 codes, while the
        bench measures the staircase resampled at 32 points a period, which

@@ -211,3 +211,25 @@ def test_schematic_defines_each_cell_once(netlist):
                           "switch_pair", "switch_pair_b3", "switch_pair_b2", "switch_pair_b1", "switch_pair_b0",
                           "retimer", "latch", "level_shifter", "driver", "clock_buffer"}
     assert " m=" not in netlist
+
+
+# MATRIX TESTBENCH
+# The extracted netlist is flat, so channel XU1's node GP is xu1_gp there. Each channel is probed at
+# its own gate nodes in both directions, and its delay printed under the name the skew script reads.
+def test_bench_probes_every_channel_once_under_its_own_name():
+    deck = (ROOT / "benches" / "matrix.sp").read_text().lower()
+    for source in sequence.SOURCES:
+        net = source.lower()
+        for direction, edge in (("up", "clk3"), ("down", "clk4")):
+            probe = f"meas tran {direction}_{net} when v(xdut.x{net}_gp)=v(xdut.x{net}_gn) td=$&{edge}"
+            assert deck.count(probe) == 1, probe
+            assert deck.count(f"let delay_ns_{net}_{direction} = ({direction}_{net} - {edge}) * 1e9") == 1
+    assert deck.count("meas tran up_") == deck.count("meas tran down_") == len(sequence.SOURCES)
+
+
+def test_bench_loads_each_switch_node_with_its_weight():
+    deck = (ROOT / "benches" / "matrix.sp").read_text().lower()
+    for source in sequence.SOURCES:
+        net, units = source.lower(), sequence.WEIGHTS[source]
+        assert f"i{net[0]}{net[1:]} vdda s{net} {{{units}*iunit}}" in deck
+        assert f"c{net[0]}{net[1:]} s{net} vdda {{{units}*cunit}}" in deck

@@ -16,6 +16,7 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | latch, retimer, level_shifter | first two stages of a channel at the 3.74 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
 | driver, switch_pair, channel_unary, channel_b3 to channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column for each of the five currents, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
 | bias | IREF mirror, four reference unit cells for VB, a PMOS diode for VCAS and MIM capacitors over the devices, clean in DRC and LVS, operating-point deck at any corner (`make design-bias_op CORNER=slow`); the zout, static and channel testbenches take their bias from it |
+| clock_buffer, dac8_matrix | the 19 channels in the order of the array's source buses with one clock buffer column that drives CK and CKB along the row, clean in DRC and LVS; clock testbench (CK to CKB skew, edges) and matrix testbench (delay of every channel, both directions, and the spur that their spread puts beside the tone) at three corners |
 | everything else of dac8 | not built yet, see `signoff/pending` |
 
 ## Commands
@@ -40,9 +41,10 @@ The project needs the sign-off command `signoff`, installed on the machine. Its 
 | folder | contents |
 |---|---|
 | `pocketarray/tech/sg13g2` | laygo2 technology, PCell devices, GDS export |
-| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter, driver, switch_pair, channel, bias) |
+| `pocketarray/cells` | cell generators (unit_cell, dac8_array, latch, retimer, level_shifter, driver, switch_pair, channel, bias, clock_buffer) |
+| `pocketarray/blocks` | block generators (dac8_matrix) |
 | `pocketarray/primitives` | guard rings, tap strips |
-| `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static, shifter and channel benches |
+| `pocketarray/check`, `pocketarray/measure` | own layout check, post scripts of the gradient, static, shifter, channel and matrix benches |
 | `designs` | design parameters |
 | `templates` | jinja2 schematics |
 | `benches` | ngspice testbenches |
