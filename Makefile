@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build map check-layout floorplan signoff test unit sizing sizing-mc clean
+.PHONY: all build map decks check-layout floorplan signoff test unit sizing sizing-mc clean
 
 all: build
 
@@ -19,6 +19,10 @@ build: $(PYTHON)
 # Regenerates the committed unit map of dac8_array from pocketarray/sequence.py
 map: $(PYTHON)
 	$(PYTHON) -m pocketarray.sequence --write designs/dac8_map.txt
+
+# Regenerates the committed benches that follow designs/dac8.toml
+decks: $(PYTHON)
+	$(PYTHON) -m pocketarray.decks --write benches
 
 check-layout: build
 	$(PYTHON) -m pocketarray.check.layout build/gds/dac8_array.gds

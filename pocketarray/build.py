@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from . import decks
 from . import design as design_file
 from . import sequence
 from .blocks import dac8_matrix
@@ -73,6 +74,9 @@ def main(argv=None):
     # MAP AS GENERATED, FOR THE COMPARISON WITH THE COMMITTED TABLE
     (build / "map").mkdir(parents=True, exist_ok=True)
     sequence.write_table(sequence.chosen(), build / "map" / "dac8_map.txt")
+
+    # BENCHES THAT FOLLOW THE DESIGN FILE, FOR THE COMPARISON WITH THE COMMITTED ONES
+    decks.write(build / "bench", params)
 
     # DEVICES FROM THE KIT'S PCELLS
     # A cell module reads the [unit] section unless it names its own in SECTION.
