@@ -5,6 +5,7 @@ from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.draw import add_pin, box, centre_x, rect, via
+from ..tech.sg13g2.pads import CONTACT, PAD_HALF, POLY_ENCLOSURE, gate_pad, landing
 from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
 
 NAME = "level_shifter"
@@ -23,8 +24,6 @@ LOAD_SELECT = 400  # pSD past the hv pmos active in y
 # RULES (nm)
 METAL_SPACE = 180  # M1.b
 LINE = 160  # Metal1 line that carries a contact row
-CONTACT = 160
-POLY_ENCLOSURE = 70  # Cnt.d
 GATE_TO_ACTIVE = 70  # Gat.d
 POLY_SPACE = 180  # Gat.b
 OXIDE_TO_THIN_GATE = 340  # TGO.d
@@ -41,7 +40,6 @@ TAP_HEIGHT = 300
 TIE_WIDTH = 460  # the ntap between the load gate pads
 PIN_LENGTH = 500
 VIA_HALF = VIA_SIZE // 2 + VIA_MARGIN
-PAD_HALF = 165  # Metal1 round a lone via, wider than the via cell's to meet M1.d
 CONTACT_MARGIN = 20  # gate contact inside its rail, clear of the rail edge
 
 
@@ -119,26 +117,6 @@ def rows(sizes):
     y["height"] = y["well"][1] + WELL_EDGE
     y["vdda"] = (y["gate_via"] + VIA_HALF + METAL_SPACE, y["height"] - EDGE_METAL)
     return y
-
-
-def landing(design, x, y):
-    """Via1 on a gate contact, with enough Metal1 round it for the area rule."""
-    via(design, "via1", x, y)
-    rect(design, "Metal1", x - PAD_HALF, y - VIA_HALF, x + PAD_HALF, y + VIA_HALF)
-
-
-def gate_pad(design, x, y, gate):
-    """Poly pad with one contact centred at (x, y) past the end of the gate box, and a neck to the gate."""
-    half = CONTACT // 2 + POLY_ENCLOSURE
-    x0, x1 = max(gate[0], x - half), min(gate[2], x + half)
-    if x1 <= x0:
-        raise ShifterError(f"a gate contact at x {x} does not reach its gate at {gate[0]} to {gate[2]}")
-    rect(design, "GatPoly", x - half, y - half, x + half, y + half)
-    if y > gate[3]:
-        rect(design, "GatPoly", x0, gate[3] - RESOLUTION, x1, y)
-    else:
-        rect(design, "GatPoly", x0, y, x1, gate[1] + RESOLUTION)
-    rect(design, "Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
 
 
 def generate(section, templates, name=NAME, pitch=None):

@@ -9,8 +9,8 @@ from ..primitives import tap_strip
 from ..tech.sg13g2 import cuts
 from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.draw import add_pin, box, centre_x, rect
+from ..tech.sg13g2.pads import gate_pad, landing
 from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
-from .level_shifter import gate_pad, landing
 
 NAME = "switch_pair"
 SECTION = "switch"
