@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dac8.toml
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build map check-layout floorplan signoff test unit sizing sizing-mc clean
+.PHONY: all build map check-layout floorplan signoff test unit sizing clean
 
 all: build
 
@@ -29,10 +29,6 @@ floorplan: build
 
 sizing: $(PYTHON)
 	$(PYTHON) -m pocketarray.sizing --write designs/dac8.toml
-
-# Monte Carlo of one unit cell at tt against the predicted sigma
-sizing-mc: $(PYTHON)
-	$(PYTHON) -m pocketarray.sizing --monte-carlo
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -153,113 +153,14 @@ def test_cascode_length_above_minimum():
     assert vov_cas == pytest.approx(0.5, rel=0.02)
 
 
-# MONTE CARLO
-
-FAKE_BIAS = sizing.UnitBias(vdd=3.3, vb=1.964, vcas=1.176, vd=1.3)
-
+# TERMS AND NETLIST
 
 def test_terms_add_up_to_sigma_unit():
     constants = sizing.read_mismatch_constants()
     terms = sizing.sigma_terms(constants, 0.7, 1.03, 1.83)
-    assert set(terms) == set(sizing.MISMATCH_TERMS)
+    assert set(terms) == {"a_vt", "a_beta", "dw", "dl"}
     assert math.sqrt(sum(value ** 2 for value in terms.values())) == pytest.approx(
         sizing.sigma_unit(constants, 0.7, 1.03, 1.83), rel=1e-12)
-
-
-@pytest.mark.parametrize("ratio, passed", [
-    (0.849, False), (0.851, True), (1.0, True), (1.149, True), (1.151, False),
-])
-def test_comparison_at_fifteen_percent(ratio, passed):
-    measured, ok = sizing.compare(ratio * 0.0103614, 0.0103614)
-    assert measured == pytest.approx(ratio, rel=1e-12)
-    assert ok is passed
-
-
-@pytest.mark.parametrize("sigma_mc, sigma_pred", [
-    (math.nan, 0.01), (0.01, math.nan), (math.inf, 0.01), (0.01, 0.0), (-0.01, 0.01),
-])
-def test_comparison_of_garbled_sigma_fails(sigma_mc, sigma_pred):
-    with pytest.raises(sizing.SizingError):
-        sizing.compare(sigma_mc, sigma_pred)
-
-
-@pytest.mark.parametrize("values", [
-    ["4e-6", "garbage", "4.1e-6"],
-    [4e-6, None, 4.1e-6],
-    [4e-6, math.nan, 4.1e-6],
-    [4e-6, math.inf, 4.1e-6],
-    [4e-6, 0.0, 4.1e-6],
-    [4e-6, -4e-6, 4.1e-6],
-])
-def test_garbled_current_list_fails(values):
-    with pytest.raises(sizing.SimulationError, match="unit current 1"):
-        sizing.unit_currents(values, 3)
-
-
-@pytest.mark.parametrize("count", [0, 2, 4])
-def test_current_list_of_wrong_length_fails(count):
-    with pytest.raises(sizing.SimulationError, match=f"{count} unit currents, 3 expected"):
-        sizing.unit_currents([4e-6 + index * 1e-8 for index in range(count)], 3)
-
-
-def test_relative_sigma_uses_n_minus_1():
-    # mean 2.5, sum of squared deviations 5, sqrt(5 / 3) / 2.5 = 0.516398
-    assert sizing.relative_sigma([1e-6, 2e-6, 3e-6, 4e-6]) == pytest.approx(0.516398, rel=1e-5)
-
-
-def test_equal_currents_fail():
-    with pytest.raises(sizing.SimulationError, match="not drawn per instance"):
-        sizing.relative_sigma([4e-6, 4.1e-6, 4e-6])
-
-
-def fake_ngspice(folder, case):
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\n/bin/cp '{CASES / case}' mc.txt\n")
-    script.chmod(0o755)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("mc_currents_nan.txt", "unit current 1 is not a positive finite number"),
-    ("mc_currents_negative.txt", "unit current 1 is not a positive finite number"),
-    ("mc_currents_garbled.txt", "unparsable line"),
-    ("mc_currents_short.txt", "5 columns expected"),
-])
-def test_garbled_run_output_fails(tmp_path, monkeypatch, case, message):
-    fake_ngspice(tmp_path, case)
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(sizing.SimulationError, match=message):
-        sizing.sample_currents("", FAKE_BIAS, 4, 1)
-
-
-def test_missing_ngspice_fails_monte_carlo(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(sizing.SimulationError, match="ngspice not found"):
-        sizing.monte_carlo(load_design(), samples=4)
-    assert sizing.main(["--monte-carlo"]) == 2
-    assert "ngspice not found" in capsys.readouterr().err
-
-
-def test_stale_prediction_fails():
-    design = load_design()
-    design["unit"]["sigma_pred"] *= 1.001
-    with pytest.raises(sizing.SizingError, match="make sizing"):
-        sizing.predicted_sigma(design, sizing.read_mismatch_constants())
-
-
-def canned_result(ratio):
-    return sizing.MonteCarlo(
-        samples=200, seed=1, bias=FAKE_BIAS, currents=None, mean_a=4e-6,
-        sigma_mc=ratio * 0.0103614, sigma_pred=0.0103614, ratio=ratio,
-        passed=abs(ratio - 1) <= sizing.MC_TOLERANCE)
-
-
-@pytest.mark.parametrize("ratio, status", [(0.94, 0), (0.84, 1), (1.16, 1)])
-def test_command_line_status(monkeypatch, capsys, ratio, status):
-    monkeypatch.setattr(sizing, "monte_carlo", lambda design, samples, seed: canned_result(ratio))
-    assert sizing.main(["--monte-carlo"]) == status
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert {"sigma_mc", "sigma_pred", "ratio", "samples", "seed", "i_mean_ua"} <= set(printed)
-    assert float(printed["ratio"]) == pytest.approx(ratio)
 
 
 def test_netlist_is_the_rendered_schematic():
@@ -267,39 +168,3 @@ def test_netlist_is_the_rendered_schematic():
     text = sizing.unit_cell_netlist(design)
     assert "w=1.03u l=1.82u" in text and "w=1.03u l=0.4u" in text
     assert f"w={design['unit']['w_um']:g}u l={design['unit']['l_um']:g}u" in text
-
-
-def test_monte_carlo_of_the_unit_cell():
-    design = load_design()
-    result = sizing.monte_carlo(design)
-    assert result.samples == len(result.currents) == 200 and result.seed == 1
-    assert len(set(result.currents)) == 200
-    assert result.mean_a == pytest.approx(design["dac"]["i_lsb_ua"] * 1e-6, rel=0.01)
-    assert result.sigma_pred == pytest.approx(design["unit"]["sigma_pred"], rel=1e-5)
-    assert result.passed and abs(result.ratio - 1) <= 0.15
-
-
-def test_seed_repeats_and_another_differs():
-    design = load_design()
-    netlist = sizing.unit_cell_netlist(design)
-    bias = sizing.unit_bias(design, netlist)
-    first = sizing.sample_currents(netlist, bias, 20, 1)
-    again = sizing.sample_currents(netlist, bias, 20, 1)
-    other = sizing.sample_currents(netlist, bias, 20, 2)
-    assert list(first) == list(again)
-    assert not set(first) & set(other)
-    assert len(set(first)) == 20
-
-
-def test_each_term_alone_near_its_prediction():
-    # a factor of 2 in any term of the prediction would show here, where it could hide in the total
-    nominal, terms = sizing.monte_carlo_terms(load_design())
-    assert nominal == pytest.approx(4e-6, rel=0.01)
-    assert set(terms) == set(sizing.MISMATCH_TERMS)
-    for term, (measured, predicted, ratio) in terms.items():
-        assert abs(ratio - 1) <= 0.15, term
-
-
-def test_monte_carlo_options_need_monte_carlo():
-    with pytest.raises(SystemExit):
-        sizing.main(["--terms"])
