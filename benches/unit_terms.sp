@@ -9,6 +9,8 @@ vread_factuo read_factuo 0 {sg13g2_hv_pmos_factuo_mm}
 vread_dw read_dw 0 {sg13g2_hv_pmos_dw_mm}
 vread_dl read_dl 0 {sg13g2_hv_pmos_dl_mm}
 
+* VDDA, the LSB current and the drain voltage are fixed values of designs/dac8.toml ([sizing] vdd and
+* vd_sw, [dac] i_lsb_ua).
 vdda vdda 0 3.3
 
 * NOMINAL REFERENCE
@@ -74,6 +76,8 @@ xg17 vb vcas vdda drain ten_units
 xg18 vb vcas vdda drain ten_units
 xg19 vb vcas vdda drain ten_units
 
+* abstol stays at its default, because at 1e-15 the operating point after alterparam and reset fails
+* every stepping method and ends on a transient op.
 .options reltol=1e-6 gmin=1e-15
 .control
 * KIT CONSTANTS
@@ -101,13 +105,12 @@ alterparam bias_vcas = $&vcas_nominal
 
 * RUNS
 * none: all four constants at 0, so the 200 currents must be equal, or the override did not take.
-* delvto, factuo, dw, dl: that constant alone at the kit's value. all: the four together.
-foreach run none delvto factuo dw dl all
+* delvto, factuo, dw, dl: that constant alone at the kit's value, the others at 0.
+foreach run none delvto factuo dw dl
   foreach name delvto factuo dw dl
     strcmp other $run $name
-    strcmp every $run all
     let value = kit_{$name}
-    if $other ne 0 and $every ne 0
+    if $other ne 0
       let value = 0
     end
     alterparam sg13g2_hv_pmos_{$name}_mm = $&value
@@ -126,6 +129,7 @@ foreach run none delvto factuo dw dl all
   end
   let mean_{$run} = mean(currents)
   let spread_{$run} = (vecmax(currents) - vecmin(currents)) / mean(currents)
+  * stddev divides by n - 1
   let sigma_{$run} = stddev(currents) / mean(currents)
   print mean_{$run} spread_{$run} sigma_{$run}
 end
