@@ -7,7 +7,7 @@ The unit cell is sized by ``python -m pocketarray.sizing`` (``make sizing``), wh
 
 The overdrive is taken as 2 I / gm from an ngspice DC sweep of the kit model, and W/L is scaled until the device carries 4 uA there. Mcas has the same W and the least L of the model, which gives it an overdrive of 0.31 V. The DC run holds the drain at 1.58 V (``vd_sw``), the switch node that the channel bench gives at tt. Until commit e2b1db3 it held the drain at 1.3 V and chose L = 1.83 um for 3.998 uA. At 1.58 V the length closest to 4 uA is 1.82 um, with 4.017 uA, so the array became 0.18 um narrower and the channel pitch 3.74 um.
 
-.. list-table::
+.. list-table:: Unit-cell sizing, ``python -m pocketarray.sizing`` at commit e830a2c
    :header-rows: 1
 
    * - quantity
@@ -26,45 +26,36 @@ The overdrive is taken as 2 I / gm from an ngspice DC sweep of the kit model, an
      - 4.017 uA
    * - W, L of Mcas
      - 1.03 um, 0.40 um
+   * - nominal VB, VCAS at tt
+     - 1.96626 V, 1.17635 V
+
+Nominal bias
+------------
+
+The generated section also holds the nominal bias at tt (``vb_v`` and ``vcas_v``), which the mismatch bench of the sign-off run reads. It comes from a stand-in bias that puts the unit at its design point. One unit in diode connection at 4 uA sets VB, and an sg13_hv_pmos diode of W = 0.5 um and L = 4 um at 4 uA sets VCAS. Both run on section ``mos_tt`` of ``cornerMOShv.lib``, without mismatch, at VDDA = 3.3 V. The testbenches take their bias from the bias cell instead, which runs the units about 1.6 % higher at tt (note Bias).
+
+The unit tests compare the bias with the DC sweep of the bare devices. VDDA - VB must lie within 5 mV of the Vsg at which Mcs carries 4 uA with its drain at 1.58 V, and VDDA - VCAS within 1 mV of the Vsg at which the diode device carries 4 uA with its drain at VCAS.
 
 Monte Carlo check
 -----------------
 
-``python -m pocketarray.sizing --monte-carlo`` (``make sizing-mc``) compares the prediction with a Monte Carlo run of the schematic unit cell at tt and 27 C.
+The unit Monte Carlo check runs in the sign-off run, in the bench unit_mc on the extracted unit_cell with 200 samples at tt. Its row unit_sigma holds the measured relative sigma of the unit current between 0.85 and 1.15 times ``sigma_pred``.
 
-- The unit cell is rendered from ``templates/unit_cell.spice.j2`` with the sizes of ``designs/dac8.toml``, as ``make build`` renders it.
-- VB and VCAS come from a mismatch-free operating point (section ``mos_tt``) of a stand-in bias that puts the unit at its design point. One unit in diode connection at 4 uA sets VB, and an sg13_hv_pmos diode of W = 0.5 um and L = 4 um at 4 uA sets VCAS. This gives VB = 1.966 V and VCAS = 1.176 V at VDDA = 3.3 V. The testbenches take their bias from the bias cell instead, which runs the units about 1.6 % higher at tt (bias note).
-- The Monte Carlo deck loads section ``mos_tt_mismatch`` of ``cornerMOShv.lib`` and ``.option seed=1``, as the sign-off tool does for its mismatch samples. It holds 200 unit cells with VB and VCAS on ideal sources and each drain on a source of its own at 1.58 V (``vd_sw``, the switch node of a unary channel at tt). One operating point gives all 200 currents.
-- The measured sigma is the sample standard deviation (n - 1) of the 200 currents over their mean. The check passes when it lies within 15 % of the prediction, which is computed again from the kit's constants and the W and L of ``designs/dac8.toml``.
-
-We took the single operating point of 200 instances rather than 200 runs because the kit draws per instance. The sg13_hv_pmos subcircuit draws w, l, delvto and factuo with ``agauss``, gated by its parameter ``mm_ok``. That parameter defaults to 1, and neither the corner library nor our netlist sets it. ngspice evaluates the draws anew for every instance of the subcircuit, so the 200 cells, and the Mcs and Mcas inside each, are independent samples. The tests confirm that the 200 currents all differ, that seed 1 gives the same currents twice and that seed 2 gives others. The run takes about 2.5 s.
-
-.. list-table:: Monte Carlo of the unit cell, ``make sizing-mc`` at commit e2b1db3
-   :header-rows: 1
-
-   * - quantity
-     - value
-   * - predicted sigma
-     - 1.039 %
-   * - measured sigma
-     - 0.979 %
-   * - ratio
-     - 0.942
-   * - mean current
-     - 4.003 uA
-   * - samples
-     - 200
-   * - seed
-     - 1
-
-The standard error of a sigma estimated from 200 samples is about 5 %, so the 15 % band is about three standard errors wide and most of the 6 % shortfall is sampling. At commit fcb8250, with L = 1.83 um and the drain at 1.3 V, seeds 1 to 10 gave ratios from 0.91 to 1.12 with a mean of 0.99. The mean current lies 0.07 % above that of the cells without mismatch.
+Until commit 05846a6 the sizing code ran a check of its own on the schematic unit cell (``make sizing-mc``, since removed). At commit e2b1db3 that run gave 0.979 % against the predicted 1.039 %, a ratio of 0.942 with seed 1 and 200 samples. At commit fcb8250, with L = 1.83 um and the drain at 1.3 V, the same runner gave ratios from 0.91 to 1.12 with a mean of 0.99 for seeds 1 to 10. The standard error of a sigma estimated from 200 samples is about 5 %, so the band of the sign-off row is about three standard errors wide.
 
 Terms of the prediction
 -----------------------
 
-The A_VT term carries 82 % of the predicted variance, so the total alone hides errors in the others. A factor of 2 in A_beta or dW raises the total by only 11 %, and one in dL by 4 %, which all pass the 15 % check. ``python -m pocketarray.sizing --monte-carlo --terms`` therefore also runs the same 200 cells with the kit drawing one term at a time. The other three constants are set to 0 after the kit's library is loaded, and a run with all four at 0 must give 200 equal currents.
+The A_VT term carries 82 % of the predicted variance, so the total alone hides errors in the others. A factor of 2 in A_beta or dW raises the total by only 11 %, and one in dL by 4 %, which would all pass the sign-off row. The design deck ``benches/unit_terms.sp`` (``make design-unit_terms``) therefore runs 200 schematic unit cells with the kit drawing one term at a time.
 
-.. list-table:: Each term alone, ``python -m pocketarray.sizing --monte-carlo --terms`` at commit e2b1db3, seed 1
+- The sg13_hv_pmos subcircuit draws w, l, delvto and factuo with ``agauss``, gated by its parameter ``mm_ok``. That parameter defaults to 1, and neither the corner library nor our netlist sets it. ngspice evaluates the draws anew for every instance of the subcircuit, so the 200 cells, and the Mcs and Mcas inside each, are independent samples of one operating point.
+- The deck loads section ``mos_tt_mismatch``. The four constants are set to 0, or back to the kit's value, by ``alterparam`` and ``reset`` before each operating point, and every operating point starts from ``setseed 1``.
+- VB and VCAS come from a nominal reference inside the deck, the same stand-in as the sizing code's, on a run with all four constants at 0. The 200 cells take them from ideal sources, with every drain at 1.58 V (``vd_sw``).
+- A run with all four constants at 0 must give 200 equal currents, or the override did not take. The relative sigma is the sample standard deviation (n - 1) of the 200 currents over their mean.
+
+The predicted terms come from ``python -m pocketarray.sizing`` and the measured ones from ``make design-unit_terms``, both at commit e830a2c.
+
+.. list-table:: Each term alone, seed 1, 200 cells
    :header-rows: 1
 
    * - term
@@ -72,25 +63,25 @@ The A_VT term carries 82 % of the predicted variance, so the total alone hides e
      - share of the predicted variance
      - measured sigma
      - ratio
-   * - A_VT, 2 A_VT / (Vov sqrt(W L))
+   * - A_VT, 2 A_VT / (Vov sqrt(W L)), kit delvto
      - 0.939 %
      - 81.7 %
-     - 0.946 %
-     - 1.008
-   * - A_beta, A_beta / sqrt(W L)
+     - 0.965 %
+     - 1.027
+   * - A_beta, A_beta / sqrt(W L), kit factuo
      - 0.292 %
      - 7.9 %
-     - 0.280 %
-     - 0.960
-   * - dW, dW / W
+     - 0.286 %
+     - 0.979
+   * - dW, dW / W, kit dw
      - 0.291 %
      - 7.9 %
-     - 0.267 %
-     - 0.917
-   * - dL, dL / L
+     - 0.272 %
+     - 0.935
+   * - dL, dL / L, kit dl
      - 0.165 %
      - 2.5 %
-     - 0.180 %
-     - 1.092
+     - 0.183 %
+     - 1.113
 
-Every term lies within 10 % of its prediction, so none is off by a factor of 2. Once, outside the command and at commit fcb8250, ngspice's ``show`` printed the drawn parameters of all 200 Mcs instances of the seed 1 run, and the currents were fitted to them by least squares. The spreads of the draws match the kit's constants within sampling error (delvto 3.24 mV against 3.28 mV, factuo 0.283 % against 0.291 %, w and l 2.9 nm and 2.8 nm against 3 nm). The fitted sensitivities explain the small offsets of the table. The relative current moves by 2.89 per volt of delvto against the 2 / Vov = 2.86 of the model, by 0.97 times the change of factuo, by 0.93 times dW / W and by 1.10 times dL / L. With these sensitivities the model gives 1.040 %, within 0.4 % of the prediction.
+The same run gives VB = 1.966261 V and VCAS = 1.176355 V from its reference, which the unit tests hold within 10 uV of ``vb_v`` and ``vcas_v``. With all four constants at 0 the 200 currents are 4.000328 uA and spread by 1.4e-14 of their mean. Every term lies within 12 % of its prediction, so none is off by a factor of 2, and the unit tests hold each within 15 %. dL reads 11 % high. Once, outside the runner and at commit fcb8250, ngspice's ``show`` printed the drawn parameters of all 200 Mcs instances of a seed 1 run, and the currents were fitted to them by least squares. The spreads of the draws matched the kit's constants within sampling error (delvto 3.24 mV against 3.28 mV, factuo 0.283 % against 0.291 %, w and l 2.9 nm and 2.8 nm against 3 nm). The relative current moved by 2.89 per volt of delvto against the 2 / Vov = 2.86 of the model, by 0.97 times the change of factuo, by 0.93 times dW / W and by 1.10 times dL / L. With these sensitivities the model gave 1.040 %, within 0.4 % of the prediction, and the high dL of the table is in line with the fitted 1.10.

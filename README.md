@@ -9,7 +9,7 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | part | state |
 |---|---|
 | laygo2 technology for SG13G2 (`pocketarray/tech/sg13g2`) | layer map, placement grid, routing grids on Metal1 to Metal4, via cells, drawing helpers, templates of the sg13_lv and sg13_hv MOS devices and taps from the kit's PCells |
-| unit-cell sizing (`pocketarray/sizing.py`) | from the kit's mismatch constants and an ngspice DC run, checked against a Monte Carlo run of 200 unit cells (`make sizing-mc`) |
+| unit-cell sizing (`pocketarray/sizing`) | W and L from the kit's mismatch constants and an ngspice DC run, with the nominal bias at tt, and a design deck that runs each mismatch term alone (`make design-unit_terms`). The unit Monte Carlo check runs in the sign-off run, in the bench unit_mc on the extracted unit_cell with 200 samples at tt (row unit_sigma, limits 0.85 and 1.15 times sigma_pred) |
 | unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and `make sizing-mc` compares its predicted sigma with a Monte Carlo run. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
+`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and prints each term of the predicted sigma. `make design-unit_terms` prints the measured sigma of 200 unit cells with each of the kit's mismatch constants drawn alone. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
 
 ## Sign-off
 
