@@ -13,8 +13,9 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 	touch $(PYTHON)
 
+# CELLS names some cells, which are built with the cells they place: make build CELLS=dac8_array
 build: $(PYTHON)
-	$(PYTHON) -m pocketarray.build
+	$(PYTHON) -m pocketarray.build $(CELLS)
 
 # Regenerates the committed unit map of dac8_array from pocketarray/sequence.py
 map: $(PYTHON)

@@ -237,7 +237,7 @@ Known limits
 - The matrix is 74.8 um wide, 3.62 um wider than dac8_array, because the buffer stands beside 19 channels that already fill the array's width. The core's bounding box grows by that strip.
 - The skew depends on the load. The sizes fit the extracted retimers, and the schematic retimers part the branches by up to 15 ps.
 - The clock_skew row of 10 ps misses at six of the nine crossings, by up to 23.0 ps at sf (Crossings above). The specification's corners tt, slow and fast meet it. Weak cross-coupled inverters between CK and CKB would pull the two crossings together, and the buffer column has no room left for them. The miss moves every channel alike and no row of the matrix bench fails with it.
-- The buffer's jogs and trunk heights are placed by hand for the committed sizes. The generator refuses sizes past its row limits, but other sizes within them can still need a jog moved, which DRC shows.
+- The buffer's jogs and trunk heights are placed by hand for the committed sizes. The generator refuses sizes past its row limits, but other sizes within them can still need a jog moved, which DRC shows. The buffer also takes only the committed channel pitch of 3.74 um and the channel's rail heights. A narrower array or a level shifter of another height stops its build, so the planted faults missing_ring and halved_cascode, which change those, build only the cells that their checks read.
 - The buffer's VSS rail between its nmos rows carries no substrate tap. Its nmos rely on the tap under the bottom rail, 14.6 um away at most, within the 20 um of LU.b.
 - The driver's VSS piece reaches the buffer's trunk through single cuts, rated 0.4 mA each, against the drivers' switching current, which was not measured.
 - Antenna rules are not run by signoff.
