@@ -71,6 +71,8 @@ The deck asks ngspice for the KLU solver. With the default Sparse 1.3 solver one
 
 Both limits are 0.5 LSB, so with the bias cell the margin is 0.24 LSB in INL and 0.28 LSB in DNL, and every one of the 90 samples passes (yield 1). INL fell by 0.02 to 0.03 LSB and DNL rose by about 0.05 LSB at every corner. The run also changed the source length from 1.83 to 1.82 um and the drain voltage from 1.3 V to the switch node, and the mismatch draws of the extracted array are new with the new layout, so the shift is not the bias alone. The LSB current now spreads with a sigma of 1.4 % at tt (0.057 uA), against 0.54 % with the stand-in, because the mirror fingers and the VCAS diode of the bias cell draw mismatch too. That spread is a gain error of the whole DAC and moves neither INL nor DNL, which are taken against the end-point line.
 
+The locked yield row averages the pass figure over the same 30 samples that the inl and dnl rows already hold one by one, so it reads 1 whenever they pass, and 30 passes bound the yield only above about 0.90. A stretch row of our own, yield_1000, runs the static bench on 1000 mismatch samples at tt. With no failure in 1000 the yield is above 0.997 at 95 % confidence. ``signoff sim signoff/dac8.toml static --corner tt --samples 1000`` at commit ec66d72 passed all 1000, with the worst INL at 0.303 LSB and the worst DNL at 0.228 LSB. It took 16 min 11 s on 8 cores, which a CI run shared at the same time. The row is printed and gates nothing, like the locked one.
+
 The same bench was run once outside CI at the crossings of the specification's ranges, 30 samples at each, with the bias cell at commit c120b36 (``signoff sim signoff/crossings.toml static``) and with the stand-in bias at 1.3 V at commit f5ca5d4. Every crossing met both limits both times. With the bias cell the worst figures were 0.262 LSB of INL and 0.218 LSB of DNL at ff, -40 C and 3.63 V with wcs passives, which is the fast corner with other passives, and the passives do not enter an operating point.
 
 .. list-table:: Worst of 30 mismatch samples at the crossings, extracted dac8_array

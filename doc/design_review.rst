@@ -8,7 +8,7 @@ Findings. We keep each finding here with its severity, the change made to the
 plan and the test or run that must show the fault gone.
 
 Built so far are the laygo2 technology, the unit-cell sizing with its Monte
-Carlo check, the cascode unit_cell with an ntap tie strip along one edge and
+Carlo bench of the extracted unit in the sign-off run, the cascode unit_cell with an ntap tie strip along one edge and
 its zout testbench, dac8_array with its unit map, gradient and static
 testbenches and own layout check, and the first two stages of a channel,
 the retimer and the level shifter with their shifter testbench, and the

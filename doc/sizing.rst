@@ -39,7 +39,24 @@ The unit tests compare the bias with the DC sweep of the bare devices. VDDA - VB
 Monte Carlo check
 -----------------
 
-The unit Monte Carlo check runs in the sign-off run, in the bench unit_mc on the extracted unit_cell with 200 samples at tt. Its row unit_sigma holds the measured relative sigma of the unit current between 0.85 and 1.15 times ``sigma_pred``.
+The unit Monte Carlo check runs in the sign-off run, in the bench unit_mc on the extracted unit_cell with 200 samples at tt. Its row unit_sigma holds the measured relative sigma of the unit current between 0.85 and 1.15 times ``sigma_pred``. The bench (``benches/unit_mc.sp``) holds VB and VCAS on ideal sources at ``vb_v`` and ``vcas_v``, each written as its drop from VDDA, and the drain at the switch-node voltage ``vd_sw`` of 1.58 V, and prints the unit current. ``make decks`` writes it from ``templates/unit_mc.sp.j2`` and the design file, the build writes the same deck to ``build/bench``, and the sign-off run holds the two equal. ``tests/test_decks.py`` holds the row's limits at 0.85 and 1.15 times ``sigma_pred`` to six digits, so a new sizing cannot leave them stale.
+
+The bias comes from no mismatched reference. A unit of its own drawing in diode connection would add its own sigma to the device under test, about the square root of 2 times the prediction, and a forced current would hide a wrong W: a doubled W at the same current only lowers the overdrive, which leaves the A_VT term almost as it is.
+
+.. list-table:: ``signoff sim signoff/dac8.toml unit_mc --corner tt --samples 200`` at commit 5bb9095
+   :header-rows: 1
+
+   * - copy
+     - sigma / mean
+     - against sigma_pred = 1.0388 %
+   * - design
+     - 1.017 %
+     - 0.979
+   * - fault doubled_w (every unit at W = 2.06 um)
+     - 0.722 %
+     - 0.695
+
+The planted fault ``tests/faults/doubled_w.patch`` doubles ``w_um`` in the design file, which the schematic and the layout both read, so LVS still matches. At the fixed bias the unit then carries 7.7 uA in place of 4.0 uA at the same overdrive, its relative sigma falls to 0.695 of the prediction, and unit_sigma fails. The unit cell grows from 3.96 to 4.99 um in y to hold the wider devices, and the array from 72.80 to 91.34 um, so the copy needs no other change.
 
 Until commit 05846a6 the sizing code ran a check of its own on the schematic unit cell (``make sizing-mc``, since removed). At commit e2b1db3 that run gave 0.979 % against the predicted 1.039 %, a ratio of 0.942 with seed 1 and 200 samples. At commit fcb8250, with L = 1.83 um and the drain at 1.3 V, the same runner gave ratios from 0.91 to 1.12 with a mean of 0.99 for seeds 1 to 10. The standard error of a sigma estimated from 200 samples is about 5 %, so the band of the sign-off row is about three standard errors wide.
 

@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and prints each term of the predicted sigma. `make design-unit_terms` prints the measured sigma of 200 unit cells with each of the kit's mismatch constants drawn alone. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
+`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and prints each term of the predicted sigma. After it, `make decks` rewrites `benches/unit_mc.sp`, the Monte Carlo bench that takes its bias from that section. `make design-unit_terms` prints the measured sigma of 200 unit cells with each of the kit's mismatch constants drawn alone. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
 
 ## Sign-off
 
