@@ -7,24 +7,22 @@ from .netlist import environment
 
 # Benches whose values follow the design file. The build writes them to build/bench, and the
 # committed copies in benches/ are held equal to those by the sign-off run.
-DECKS = {"unit_mc": ("unit", ("vb_v", "vcas_v"))}
-SIZING_KEYS = ("vdd", "vd_sw")
+DECKS = ("unit_mc",)
+
+
+def number(params, section, key):
+    value = params.get(section, {}).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise design_file.DesignError(f"[{section}] {key} must be a number, not {value!r}")
+    return value
 
 
 def render(name, params):
-    section, keys = DECKS[name]
-    values = params.get(section, {})
-    sizing = params.get("sizing", {})
-    for key in keys:
-        if isinstance(values.get(key), bool) or not isinstance(values.get(key), (int, float)):
-            raise design_file.DesignError(f"[{section}] {key} must be a number, not {values.get(key)!r}; "
-                                          "run make sizing")
-    for key in SIZING_KEYS:
-        if isinstance(sizing.get(key), bool) or not isinstance(sizing.get(key), (int, float)):
-            raise design_file.DesignError(f"[sizing] {key} must be a number, not {sizing.get(key)!r}")
-    if not 0 < values["vcas_v"] < values["vb_v"] < sizing["vdd"]:
-        raise design_file.DesignError(f"[{section}] needs 0 < vcas_v < vb_v < vdd, not {values['vcas_v']}, "
-                                      f"{values['vb_v']} and {sizing['vdd']}")
+    vb, vcas = number(params, "unit", "vb_v"), number(params, "unit", "vcas_v")
+    vdd = number(params, "sizing", "vdd")
+    number(params, "sizing", "vd_sw")
+    if not 0 < vcas < vb < vdd:
+        raise design_file.DesignError(f"[unit] needs 0 < vcas_v < vb_v < vdd, not {vcas}, {vb} and {vdd}")
     return environment().get_template(f"{name}.sp.j2").render(**params)
 
 
@@ -52,6 +50,7 @@ def stale_limits(config, params):
         if rows[0].get(key) != expected:
             problems.append(f"{SIGMA_ROW} {key} is {rows[0].get(key)!r}, not {expected!r}")
     return problems
+
 
 def write(folder, params):
     folder = Path(folder)

@@ -5,8 +5,8 @@ from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.draw import add_pin, box, centre_x, rect, via
-from ..tech.sg13g2.pads import CONTACT, PAD_HALF, POLY_ENCLOSURE, gate_pad, landing
-from ..tech.sg13g2.technology import RESOLUTION, VIA_MARGIN, VIA_SIZE, placement_grid, track_width
+from ..tech.sg13g2.pads import CONTACT, PAD_HALF, POLY_ENCLOSURE, VIA_HALF, gate_pad, landing
+from ..tech.sg13g2.technology import RESOLUTION, placement_grid, track_width
 
 NAME = "level_shifter"
 SECTION = "level_shifter"
@@ -39,7 +39,6 @@ EDGE_SELECT = 155
 TAP_HEIGHT = 300
 TIE_WIDTH = 460  # the ntap between the load gate pads
 PIN_LENGTH = 500
-VIA_HALF = VIA_SIZE // 2 + VIA_MARGIN
 CONTACT_MARGIN = 20  # gate contact inside its rail, clear of the rail edge
 
 

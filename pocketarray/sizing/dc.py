@@ -19,7 +19,7 @@ NGSPICE_TIMEOUT_S = 120
 
 UNIT_CELL = "unit_cell"
 UNIT_PORTS = ("D", "VB", "VCAS", "VDDA")
-# the VCAS diode of benches/zout.sp
+# the PMOS diode that sets VCAS in the stand-in bias
 CASCODE_BIAS_W_UM = 0.5
 CASCODE_BIAS_L_UM = 4.0
 BENCH_OPTIONS = ".options reltol=1e-6 abstol=1e-15 gmin=1e-15"

@@ -1,7 +1,8 @@
 from .draw import rect, via
+from .technology import CONTACT as CONTACT_CUT
 from .technology import RESOLUTION, VIA_MARGIN, VIA_SIZE
 
-CONTACT = 160
+CONTACT = CONTACT_CUT["size"]
 POLY_ENCLOSURE = 70  # Cnt.d
 VIA_HALF = VIA_SIZE // 2 + VIA_MARGIN
 PAD_HALF = 165  # Metal1 round a lone via, wider than the via cell's to meet M1.d
