@@ -44,13 +44,18 @@ signoff: build
 
 # Design-time decks outside sign-off, on the schematics: make design-zout_hand
 # A deck that includes corner.inc runs at the specification's corner CORNER: make design-bias_op CORNER=slow
+# NETLISTS=build/extracted runs a deck on the netlists of `signoff extract signoff/dac8.toml CELL ...`, where
+# an inner net x1.n of the schematic is the flat x1_n; the deck reads the separator from {$sep}.
 CORNER ?= tt
+NETLISTS ?= build/netlist
+SEP = $(if $(filter build/extracted,$(NETLISTS)),_,.)
 
 design-%: build
 	rm -rf build/design/$* && mkdir -p build/design/$*
-	cp benches/$*.sp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
+	cp benches/$*.sp $(NETLISTS)/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
+	echo 'set sep = "$(SEP)"' >> build/design/$*/.spiceinit
 	$(PYTHON) -m pocketarray.corner $(CORNER) > build/design/$*/corner.inc
-	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z_()]+ = '
+	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z0-9_()]+ = '
 
 test: unit check-layout signoff
 
