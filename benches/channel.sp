@@ -132,5 +132,14 @@ let current_min = vecmin(currents)
 let cross_v = vecmax(crossings)
 let delay_ns = vecmax(delays)
 print sw_rise_v current_min cross_v delay_ns
+
+* DIRECTION DIFFERENCE
+* A step to OUTP against a step to OUTN of the same channel. Every code step of the DAC lands early
+* or late by this much with its sign, which puts a second harmonic on the output.
+let delay_dir_unary_ps = abs(delay_ns_unary_up - delay_ns_unary_down) * 1000
+let delay_dir_b0_ps = abs(delay_ns_b0_up - delay_ns_b0_down) * 1000
+compose directions values $&delay_dir_unary_ps $&delay_dir_b0_ps
+let delay_dir_ps = vecmax(directions)
+print delay_dir_unary_ps delay_dir_b0_ps delay_dir_ps
 .endc
 .end

@@ -58,6 +58,15 @@ def channel_pitch(array_layout=None):
     return max(pitch - pitch % GRID, LEAST_PITCH)
 
 
+# METAL4 LINKS ACROSS THE RETIMER'S TOP EDGE
+# Slave B's VDDD rail and the retimer's middle VSS rail reach the level shifter's VDDD and VSS rails on
+# Metal4 wires, at x LINK_VDDD_X and on the centre track, each landed by a stack of vias with Metal2
+# and Metal3 of LINK_LANDING (across, along) for the least area.
+LINK_VDDD_X = 355
+LINK_HALF = 100
+LINK_LANDING = (290, 500)
+
+
 def column_tracks(pitch):
     """x of each column track, in nm from the left edge of a channel."""
     centre = pitch // 2

@@ -20,7 +20,7 @@ def test_rails_of_one_net_across_a_seam_are_joined():
     stack = column(part(0, 1000, [("VSS", 100, 400), ("VSS", 650, 910)]), part(1000, 1000, [("VSS", 90, 400)]))
     joins = channel.seam_joins(stack)
     assert [(net, low.top, high.bottom) for net, low, high in joins] == [("VSS", 910, 1090)]
-    assert len(channel.groups(stack, joins)["VSS"]) == 1
+    assert len(channel.groups(stack, joins)["VSS"]) == 2
 
 
 def test_rails_too_far_apart_or_of_two_nets_are_not_joined():
@@ -31,9 +31,10 @@ def test_rails_too_far_apart_or_of_two_nets_are_not_joined():
     assert channel.seam_joins(mixed) == []
 
 
-def test_rails_of_one_net_inside_one_cell_are_one_piece():
+def test_rails_of_one_net_inside_one_cell_are_pieces_of_their_own():
+    # the retimer's two VDDD rails are not joined inside it
     stack = column(part(0, 2000, [("VSS", 100, 400), ("VSS", 1500, 1800)]))
-    assert len(channel.groups(stack, [])["VSS"]) == 1
+    assert len(channel.groups(stack, [])["VSS"]) == 2
 
 
 # VARIANTS AND SUB-CELLS

@@ -20,24 +20,28 @@ SECTION = {"l_um": 0.13, "w_input_n_um": 0.55, "w_input_p_um": 1.5, "w_split_n_u
            "w_pass_n_um": 0.55, "w_pass_p_um": 1.0, "w_pre_n_um": 1.0, "w_pre_p_um": 3.0,
            "w_driver_n_um": 2.85, "w_driver_p_um": 8.5}
 PITCH = 3740
-HEIGHT = 15110
+HEIGHT = 15815
 
-# RAILS AND CLOCK LINES OF THE BUILT CHANNEL, IN ITS COORDINATES
+# RAILS, CLOCK LINES AND WELLS OF THE BUILT CHANNEL, IN ITS COORDINATES
 CHANNEL = [("VSS", "Metal1", 185, 485), ("CLK", "Metal3", 2640, 2930), ("VDDD", "Metal1", 3070, 3370),
-           ("CLKB", "Metal3", 3510, 3800), ("VDDD", "Metal1", 8705, 9205), ("VDDA", "Metal1", 15575, 17085)]
+           ("CLKB", "Metal3", 3510, 3800), ("VSS", "Metal1", 5955, 6925), ("VDDD", "Metal1", 9510, 9810),
+           ("VSS", "Metal1", 10200, 10545), ("VDDD", "Metal1", 12375, 12875), ("VDDA", "Metal1", 19245, 20755)]
+WELLS = [(1690, 4750), (8130, 10050), (17675, 19945)]
 
 
-def write_channel(folder, rails=CHANNEL, width=PITCH):
-    """A stand-in for the built channel_unary: its rails and clock lines, labelled."""
+def write_channel(folder, rails=CHANNEL, width=PITCH, wells=WELLS):
+    """A stand-in for the built channel_unary: its rails and clock lines, labelled, and its wells."""
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("channel_unary")
-    cell.shapes(layout.layer(NUMBERS["Metal1"], 0)).insert(kdb.Box(0, 0, width, 45605))
+    cell.shapes(layout.layer(NUMBERS["Metal1"], 0)).insert(kdb.Box(0, 0, width, 49275))
     for net, layer, bottom, top in rails:
         shapes = cell.shapes(layout.layer(NUMBERS[layer], 2))
         shapes.insert(kdb.Box(0, bottom, width, top))
         shapes.insert(kdb.Text(net, kdb.Trans(width // 2, (bottom + top) // 2)))
+    for bottom, top in wells:
+        cell.shapes(layout.layer(NUMBERS["NWell"], 0)).insert(kdb.Box(0, bottom, width, top))
     layout.write(str(folder / "gds" / "channel_unary.gds"))
     return folder
 
@@ -60,13 +64,14 @@ def test_rows_by_hand(channel_build):
     p = plan(channel_build)
     assert (p["driver_a_p"].bottom, p["driver_a_p"].top) == (1040, 2740)
     assert (p["driver_b_p"].bottom, p["driver_b_p"].top) == (3700, 5400)
-    assert (p["pre_p"].bottom, p["pre_p"].top) == (6975, 8475)
-    assert (p["split_p"].bottom, p["split_p"].top, p["pass_p"].top) == (9435, 10685, 10435)
-    assert p["ties"]["upper"] == (8805, 9105)
-    assert p["wells"] == [(0, 730, PITCH, 5710), (250, 5710, PITCH, 10995)]
-    assert (p["pre_n"].bottom, p["front_n"].bottom, p["pre_n"].top) == (11675, 12125, 12675)
-    assert p["vss_rail"] == (12855, 13155)
-    assert (p["driver_n"].bottom, p["driver_n"].top) == (13335, 14760)
+    assert (p["pre_p"].bottom, p["pre_p"].top) == (7680, 9180)
+    assert (p["split_p"].bottom, p["split_p"].top, p["pass_p"].top) == (10140, 11390, 11140)
+    assert p["ties"]["upper"] == (9510, 9810)
+    # the neighbour's VDDD well beside the upper well fills the inset
+    assert p["wells"] == [(0, 730, PITCH, 5710), (250, 5710, PITCH, 11700), (0, 8130, 250, 10050)]
+    assert (p["pre_n"].bottom, p["front_n"].bottom, p["pre_n"].top) == (12380, 12830, 13380)
+    assert p["vss_rail"] == (13560, 13860)
+    assert (p["driver_n"].bottom, p["driver_n"].top) == (14040, 15465)
     assert p["height"] == HEIGHT
     assert clock_buffer.size(SECTION, build=channel_build) == (PITCH, HEIGHT)
 
@@ -95,9 +100,9 @@ def test_drivers_mirror_each_other(channel_build):
 # input pmos shares its strip with the pre-driver pmos and moves with it.
 @pytest.mark.parametrize("changes, past, words", [
     ({"w_driver_p_um": 8.525}, {"w_driver_p_um": 8.55}, "do not fit between the VSS rail and the VDDD rail"),
-    ({"w_pre_p_um": 4.07, "w_input_p_um": 2.035}, {"w_pre_p_um": 4.08, "w_input_p_um": 2.04},
+    ({"w_pre_p_um": 5.48, "w_input_p_um": 2.74}, {"w_pre_p_um": 5.49, "w_input_p_um": 2.745},
      "reach down to the gate pad of the CKB driver"),
-    ({"w_driver_n_um": 3.34}, {"w_driver_n_um": 3.35}, "where the channel's VDDA rail runs"),
+    ({"w_driver_n_um": 9.27}, {"w_driver_n_um": 9.28}, "where the channel's VDDA rail runs"),
 ])
 def test_size_limits(channel_build, changes, past, words):
     plan(channel_build, dict(SECTION, **changes))
@@ -127,7 +132,7 @@ def test_channel_that_is_missing_or_misshapen_is_refused(tmp_path):
     write_channel(tmp_path / "no_clkb", [rail for rail in CHANNEL if rail[0] != "CLKB"])
     with pytest.raises(clock_buffer.ClockBufferError, match="0 CLKB lines"):
         clock_buffer.frame(tmp_path / "no_clkb")
-    write_channel(tmp_path / "one_vddd", [rail for rail in CHANNEL if rail[2] != 8705])
+    write_channel(tmp_path / "one_vddd", [rail for rail in CHANNEL if rail[0] != "VDDD" or rail[2] == 3070])
     with pytest.raises(clock_buffer.ClockBufferError, match="two VDDD rails"):
         clock_buffer.frame(tmp_path / "one_vddd")
     swapped = [("CLK", "Metal3", 3510, 3800) if rail[0] == "CLKB" else ("CLKB", "Metal3", 2640, 2930)
@@ -186,7 +191,7 @@ def test_ports_on_the_channel_lines_and_rails(built):
 def test_both_vddd_rails_and_the_vss_trunk_top(built):
     layout, cell = built
     metal1 = region(layout, cell, "Metal1")
-    for bottom, top in ((3070, 3370), (8705, 9205), (185, 485)):
+    for bottom, top in ((3070, 3370), (9510, 9810), (185, 485)):
         assert (kdb.Region(kdb.Box(0, bottom, PITCH, top)) - metal1).is_empty()
     trunk = region(layout, cell, "Metal4") & kdb.Region(kdb.Box(0, HEIGHT - 10, PITCH, HEIGHT))
     assert trunk.bbox().center().x == clock_buffer.TRUNKS["VSS"]
@@ -196,7 +201,7 @@ def test_side_edges_keep_half_the_spacing(built):
     # Rails, the clock lines and the driver pmos well run to the edges; everything else keeps half a
     # space, and the well above the driver pmos keeps its inset from the left edge.
     layout, cell = built
-    rails = [(185, 485), (3070, 3370), (8705, 9205), (12855, 13155)]
+    rails = [(185, 485), (3070, 3370), (9510, 9810), (13560, 13860)]
     lines = [(2640, 2930), (3510, 3800)]
     through = kdb.Region([kdb.Box(0, bottom, PITCH, top) for bottom, top in rails + lines])
     half = {"Activ": 105, "GatPoly": 90, "Cont": 90, "Metal2": 105, "Metal3": 105, "Metal4": 105, "Metal1": 90}
@@ -204,8 +209,11 @@ def test_side_edges_keep_half_the_spacing(built):
         shapes = region(layout, cell, layer) - through
         assert (shapes - kdb.Region(kdb.Box(space, -1, PITCH - space, HEIGHT + 1))).is_empty(), layer
     well = region(layout, cell, "NWell")
-    upper = well & kdb.Region(kdb.Box(0, 5710, PITCH, HEIGHT))
+    upper = well & kdb.Region(kdb.Box(0, 10050, PITCH, HEIGHT))
     assert upper.bbox().left == clock_buffer.WELL_INSET
+    # beside the neighbour's VDDD well the inset is filled
+    beside = well & kdb.Region(kdb.Box(0, 8130, PITCH, 10050))
+    assert beside.bbox().left == 0
 
 
 def test_thin_oxide_only(built):
@@ -248,3 +256,11 @@ def test_schematic_and_layout_fingers_agree(tmp_path):
     assert widths["XMdrv_a_n"] == sizes["driver_n"] * counts["driver_n"]
     assert widths["XMpre_b_p"] == sizes["pre_p"] * counts["pre_p"]
     assert widths["XMsplit_n"] == sizes["split_n"]
+
+
+def test_channel_without_a_vdda_well_is_refused_and_one_without_a_vddd_well_gets_no_fill(tmp_path):
+    write_channel(tmp_path / "no_vdda_well", wells=WELLS[:2])
+    with pytest.raises(clock_buffer.ClockBufferError, match="no well above its upper VDDD rail"):
+        plan(tmp_path / "no_vdda_well")
+    write_channel(tmp_path / "no_vddd_well", wells=[WELLS[0], WELLS[2]])
+    assert plan(tmp_path / "no_vddd_well")["wells"] == [(0, 730, PITCH, 5710), (250, 5710, PITCH, 11700)]

@@ -17,7 +17,7 @@ from pocketarray.tech.sg13g2.export import ExportError, export
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = {"wn_um": 0.3, "wp_um": 0.5, "l_um": 0.13}
 PITCH = 3750
-HEIGHT = 6440
+HEIGHT = 10110
 METAL1, METAL2, METAL3, NWELL = 8, 10, 30, 31
 
 
@@ -47,6 +47,8 @@ def test_height_by_hand():
     # 185 + 300 tap, 30 + 300 pSD to the NMOS gates, 300 NMOS, 260 + 365 + 260 gap, 500 PMOS,
     # 285 to the clock pads, 105 + 180 to the rail, half the 300 rail
     assert latch.plan(SECTION, PITCH)["seam"] == 3220
+    # two seams, then slave B's well to 3220 + 150 + 240, and NW.f of 240 less the 185 of the next
+    # cell's ties: 10105, rounded up to 10110
     assert retimer.size(SECTION, PITCH) == (PITCH, HEIGHT)
 
 
@@ -73,25 +75,34 @@ def test_rails_and_clocks_run_the_full_width(built):
     top = built.cell("retimer")
     metal1, metal3 = pins(built, top, METAL1), pins(built, top, METAL3)
     assert set(metal1) == {"VSS", "VDDD"} and set(metal3) == {"CLK", "CLKB"}
-    assert len(metal1["VSS"]) == 2
+    assert len(metal1["VSS"]) == 2 and len(metal1["VDDD"]) == 2
     for box in metal1["VSS"] + metal1["VDDD"] + metal3["CLK"] + metal3["CLKB"]:
         assert (box.left, box.right) == (0, PITCH)
     for box in metal1["VSS"]:
         assert box.bottom >= 90 and box.top <= HEIGHT - 90
 
 
-def test_well_keeps_clear_of_top_and_bottom(built):
-    well = kdb.Region(built.cell("retimer").begin_shapes_rec(built.layer(NWELL, 0))).merged()
-    assert well.count() == 1
-    assert well.bbox().bottom >= floorplan.WELL_EDGE
-    assert well.bbox().top <= HEIGHT - floorplan.WELL_EDGE
+def test_wells_keep_clear_of_bottom_and_of_the_next_cells_ties(built):
+    wells = kdb.Region(built.cell("retimer").begin_shapes_rec(built.layer(NWELL, 0))).merged()
+    lower, upper = sorted((shape.bbox() for shape in wells.each()), key=lambda box: box.bottom)
+    assert wells.count() == 2
+    assert lower.bottom >= floorplan.WELL_EDGE
+    assert upper.top + retimer.WELL_TO_TIE <= HEIGHT + retimer.TIE_EDGE
 
 
-def test_slave_is_mirrored_on_the_master(built):
+def test_link_pins_meet_the_shifter_on_metal4(built):
+    metal4 = pins(built, built.cell("retimer"), 50)
+    assert set(metal4) == {"VDDD", "VSS"}
+    assert [box.center().x for box in metal4["VDDD"]] == [floorplan.LINK_VDDD_X]
+    assert [box.center().x for box in metal4["VSS"]] == [floorplan.column_tracks(PITCH)["centre"]]
+    assert all(box.top == HEIGHT for box in metal4["VDDD"] + metal4["VSS"])
+
+
+def test_slave_a_is_mirrored_on_the_master_and_slave_b_sits_on_it(built):
     placed = {inst.cell.name: [] for inst in built.cell("retimer").each_inst()}
     for inst in built.cell("retimer").each_inst():
         placed[inst.cell.name].append((inst.trans.disp.y, inst.trans.is_mirror()))
-    assert sorted(placed["latch"]) == [(0, False), (HEIGHT, True)]
+    assert sorted(placed["latch"]) == [(0, False), (6440, False), (6440, True)]
 
 
 @pytest.mark.parametrize("section, words", [

@@ -144,13 +144,12 @@ def seam_joins(column):
 
 
 def groups(column, joins):
-    """Rails of each supply in pieces that are connected already, each piece a list of boxes. The
-    rails of one net inside one sub-cell are joined there, and a seam join merges two pieces."""
+    """Rails of each supply in pieces, each piece a list of boxes. Every rail starts as a piece of its
+    own, since a sub-cell need not join its rails of one net (the retimer's two VDDD rails lie apart),
+    and a seam join merges two pieces. A rail that is joined elsewhere only carries one pin more."""
     pieces = {}
-    for net, box, index in rails(column):
-        by_part = pieces.setdefault(net, {})
-        by_part.setdefault(index, []).append(box)
-    pieces = {net: list(by_part.values()) for net, by_part in pieces.items()}
+    for net, box, _ in rails(column):
+        pieces.setdefault(net, []).append([box])
     for net, low, high in joins:
         joined = [piece for piece in pieces[net] if low in piece or high in piece]
         pieces[net] = [piece for piece in pieces[net] if piece not in joined] + [sum(joined, [])]

@@ -60,14 +60,13 @@ EDGE_ACTIVE = 105
 TAP_EDGE = 185  # tap actives keep the retimer's distance from the side edges
 
 # NEIGHBOUR ON THE LEFT
-# The B0 channel's edge carries its substrate taps beside the VSS rails and, from the level shifter
-# up, hv nmos inside ThickGateOx 385 nm from the edge and a VDDA well from 14 um. Above the driver
-# pmos the well therefore keeps 250 nm from the left edge (NW.d1 against the cascodes and NW.f
-# against the taps), actives keep 270 nm (TGO.b), and rows that reach the VDDA well's height keep
-# their nmos 310 nm away (NW.d).
+# The B0 channel's edge carries its substrate taps beside the VSS rails, slave B's VDDD well up to
+# its upper VDDD rail and, from the level shifter up, hv nmos inside ThickGateOx 385 nm from the edge
+# and a VDDA well. Above the driver pmos the well therefore keeps 250 nm from the left edge (NW.d1
+# against the cascodes and NW.f against the taps) except beside slave B's well, actives keep 270 nm
+# (TGO.b), and rows that reach the VDDA well's height keep their nmos 310 nm away (NW.d).
 WELL_INSET = 250
 OXIDE_INSET = 270
-NEIGHBOUR_WELL = 14005  # bottom of the neighbour's VDDA well, in channel coordinates
 
 # GATE CONTACTS (nm)
 BAR = (70, 200)  # poly bar joining a gate group, its near and far edge from the active
@@ -157,8 +156,12 @@ def frame(build=BUILD, name="channel_unary"):
     if not vss or len(vddd) < 2 or not vdda:
         raise ClockBufferError(f"{name} needs a VSS rail, two VDDD rails and a VDDA rail on Metal1, "
                                f"not {len(vss)}, {len(vddd)} and {len(vdda)}")
+    from klayout import db as kdb
+    from ..tech.sg13g2.layers import NUMBERS
+    wells = kdb.Region(cell.begin_shapes_rec(layout.layer(NUMBERS["NWell"], 0))).merged()
+    edge_wells = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in wells.each()) if box.right == pitch)
     result = {"pitch": pitch, "vss": vss[0], "vddd": vddd[0], "vddd_upper": vddd[1], "vdda": vdda[0][0],
-              "clk": line("CLK"), "clkb": line("CLKB")}
+              "clk": line("CLK"), "clkb": line("CLKB"), "wells": edge_wells}
     if not result["vss"][1] < result["clk"][0] < result["vddd"][0] < result["vddd"][1] < result["clkb"][0]:
         raise ClockBufferError(f"{name} does not stack VSS, CLK, VDDD and CLKB upwards as the buffer expects")
     return result
@@ -322,7 +325,10 @@ def plan(section, frame_):
     drivers = Chain("n", ["driver_n"] * 4, ["VSS", "CK", "VSS", "CKB", "VSS"], ["A2", "A2", "B2", "B2"],
                     DRIVER_X, p["vss_rail"][1] + METAL_SPACE, finger["driver_n"], True, "driver_n",
                     [("A2", 0, 1, "left", None), ("B2", 2, 3, "right", None)])
-    if drivers.top > NEIGHBOUR_WELL - WELL_REACH and drivers.x0 < WELL_REACH:
+    neighbour_well = min((bottom for bottom, _ in frame_["wells"] if bottom > upper[1]), default=None)
+    if neighbour_well is None:
+        raise ClockBufferError("the channel has no well above its upper VDDD rail where its VDDA well should be")
+    if drivers.top > neighbour_well - WELL_REACH and drivers.x0 < WELL_REACH:
         raise ClockBufferError("the driver nmos come too near the neighbour's VDDA well")
     p["driver_n"] = drivers
     p["height"] = drivers.top + (BAR[0] + BAR[1]) // 2 + END_PAD[1] // 2
@@ -331,6 +337,12 @@ def plan(section, frame_):
         raise ClockBufferError(f"driver nmos fingers of {finger['driver_n']} nm reach past {ceiling} nm, "
                                f"where the channel's VDDA rail runs")
     p["wells"] = [(0, lower_well[0], pitch, lower_well[1]), (WELL_INSET, upper_well[0], pitch, upper_well[1])]
+    # Where the neighbour's VDDD well meets the left edge beside the upper well, the inset is filled,
+    # which would otherwise leave a notch under NW.b.
+    for bottom, top in frame_["wells"]:
+        low, high = max(bottom, upper_well[0]), min(top, upper_well[1])
+        if low < high and bottom < upper[0] < top:
+            p["wells"].append((0, low, WELL_INSET, high))
     return p
 
 

@@ -1,11 +1,14 @@
+import numpy as np
 from laygo2.object.database import Design
+from laygo2.object.physical import Pin
 
 from ..design import DesignError, lengths_nm, um_text
-from ..floorplan import WELL_EDGE, channel_pitch, column_tracks
+from ..floorplan import LINK_HALF, LINK_LANDING, LINK_VDDD_X, WELL_EDGE, channel_pitch, column_tracks
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.draw import add_pin, box, centre_x, rect, via
 from ..tech.sg13g2.pads import CONTACT, PAD_HALF, POLY_ENCLOSURE, VIA_HALF, gate_pad, landing
+from ..tech.sg13g2.layers import pin as pin_layer
 from ..tech.sg13g2.technology import RESOLUTION, placement_grid, track_width
 
 NAME = "level_shifter"
@@ -39,6 +42,7 @@ EDGE_SELECT = 155
 TAP_HEIGHT = 300
 TIE_WIDTH = 460  # the ntap between the load gate pads
 PIN_LENGTH = 500
+LINK_LENGTH = 720  # Metal4 of the VSS link, for the least area in the shifter alone
 CONTACT_MARGIN = 20  # gate contact inside its rail, clear of the rail edge
 
 
@@ -202,6 +206,22 @@ def generate(section, templates, name=NAME, pitch=None):
     for cascode in cascodes:
         gate = box(cascode, "G")
         gate_pad(design, (gate[0] + gate[2]) // 2, contact_y, gate)
+
+    # LINKS FROM THE RETIMER
+    # Its middle VSS rail and slave B's VDDD rail reach these two rails on Metal4 from the bottom edge.
+    across, along = LINK_LANDING
+    for net, x, rail, landing_size in (("VSS", centre, y["vss"], (across, along)),
+                                       ("VDDD", LINK_VDDD_X, y["vddd"], (along, across))):
+        link_y = sum(rail) // 2
+        link_y -= link_y % 10
+        for level in ("via1", "via2", "via3"):
+            via(design, level, x, link_y)
+        for metal in ("Metal2", "Metal3"):
+            rect(design, metal, x - landing_size[0] // 2, link_y - landing_size[1] // 2, x + landing_size[0] // 2,
+                 link_y + landing_size[1] // 2)
+        rect(design, "Metal4", x - LINK_HALF, 0, x + LINK_HALF, max(link_y + across // 2, LINK_LENGTH))
+        design.append(Pin(xy=np.array([[x - LINK_HALF, 0], [x + LINK_HALF, min(link_y, PIN_LENGTH)]]),
+                          layer=pin_layer("Metal4"), netname=net, name=f"{net}_link"))
 
     # INPUT DRAINS UP TO THE CASCODE SOURCES, OVER THE VDDD RAIL
     for finger, cascode in ((fingers[0], cascodes[0]), (fingers[2], cascodes[1])):

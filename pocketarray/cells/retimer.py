@@ -3,6 +3,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
 from . import latch
+from ..floorplan import LINK_HALF, LINK_LANDING, LINK_VDDD_X
 from ..tech.sg13g2.cuts import via
 from ..tech.sg13g2.draw import add_pin, rect
 from ..tech.sg13g2.layers import pin
@@ -18,6 +19,12 @@ LANDING_HALF = 145
 STACK_LENGTH = 500  # Metal2 under a stacked via, long enough for the least Metal2 area
 METAL2_SPACE = 210
 PIN_LENGTH = 400
+WELL_TO_TIE = 240  # NW.f
+TIE_EDGE = 185  # every column cell keeps its substrate ties this far inside its bottom edge
+TOP_CLEAR = 15  # Metal3 landing of QB's exit below the top edge
+LINK_EXTRA = 215  # Metal4 of the VDDD link below its via, for the least area in the retimer alone
+VSS_RISER_X = 1400  # the VSS link's Metal4 column between the MB and CLK straps
+EDGE_METAL = 105  # half the Metal2 to Metal4 space, at the side edges
 
 
 class RetimerError(ValueError):
@@ -30,11 +37,6 @@ def devices(section):
 
 def merged(build):
     return [build / "gds" / f"{latch.NAME}.gds"]
-
-
-def size(section, pitch=None):
-    layout = latch.plan(section, pitch)
-    return layout["pitch"], 2 * layout["seam"]
 
 
 def wire_columns(layout):
@@ -52,35 +54,90 @@ def wire_columns(layout):
     return strap, link
 
 
+def height(layout):
+    """Top edge of the retimer: the next cell's substrate ties keep NW.f from slave B's VDDD well."""
+    top = 2 * layout["seam"] + layout["well"][1] + WELL_TO_TIE - TIE_EDGE
+    return top + -top % 10
+
+
+def size(section, pitch=None):
+    layout = latch.plan(section, pitch)
+    return layout["pitch"], height(layout)
+
+
 def generate(section, templates, name=NAME, pitch=None):
-    """Stack the master latch and the mirrored slave on one VDDD rail, then wire the column ports."""
+    """Stack the master latch and the two slaves, then wire the column ports."""
     layout = latch.plan(section, pitch)
     pitch, tracks, columns, gates = layout["pitch"], layout["tracks"], layout["columns"], layout["gates"]
     seam = layout["seam"]
-    height = 2 * seam
+    base = 2 * seam  # slave B's origin
+    top = height(layout)
     n_middle = sum(layout["n_row"]) // 2
     tap_middle = sum(layout["tap"]) // 2
     high, bridge, clock, step = layout["high"], layout["bridge"], layout["clock"], layout["step"]
+    left, right, centre = tracks["left"], tracks["right"], tracks["centre"]
+    qb, outer = columns["qb"], columns["outer"]
     design = Design(name=name, libname=LIBRARY)
 
     def mirror(y):
-        return height - y
+        return base - y
 
-    # MASTER AND SLAVE
-    # The slave is mirrored about the seam, so both share the VDDD rail, the ntap and one NWell.
+    # Slave B's CLKB strap lands at the right end of its CLK pad, and QB rises to the right of it.
+    clkb_strap = layout["clock_pads"]["CLK"][1] - LANDING_HALF - TOP_CLEAR
+    riser = pitch - EDGE_METAL - LANDING_HALF
+    riser -= riser % 10
+    if riser - clkb_strap < 2 * LANDING_HALF + METAL2_SPACE:
+        raise RetimerError(f"QB's riser at x {riser} nm comes too near slave B's CLKB strap at {clkb_strap} nm")
+    drop = (centre + outer) // 2
+
+    # MASTER AND SLAVES
+    # Slave A is mirrored about the seam and shares the master's VDDD rail, ntap and NWell. Slave B
+    # sits on slave A's VSS rail. Each slave's output is its QB, one inverter from the node that its
+    # input gate writes, so Q and QB leave at the same time.
     design.append(Instance(xy=np.array([0, 0]), libname=LIBRARY, cellname=latch.NAME, name="XMASTER"))
-    design.append(Instance(xy=np.array([0, height]), libname=LIBRARY, cellname=latch.NAME, name="XSLAVE",
+    design.append(Instance(xy=np.array([0, base]), libname=LIBRARY, cellname=latch.NAME, name="XSLAVEA",
                            transform="MX"))
+    design.append(Instance(xy=np.array([0, base]), libname=LIBRARY, cellname=latch.NAME, name="XSLAVEB"))
 
     # RAILS
     tap_bottom, tap_top = layout["tap"]
-    add_pin(design, "VSS", "Metal1", 0, tap_bottom, pitch, tap_top)
-    design.append(Pin(xy=np.array([[0, mirror(tap_top)], [pitch, mirror(tap_bottom)]]), layer=pin("Metal1"),
-                      netname="VSS", name="VSS_top"))
     rail_bottom, rail_top = layout["rail"]
+    add_pin(design, "VSS", "Metal1", 0, tap_bottom, pitch, tap_top)
+    rect(design, "Metal1", 0, mirror(tap_top), pitch, base + tap_top)
+    design.append(Pin(xy=np.array([[0, mirror(tap_top)], [pitch, base + tap_top]]), layer=pin("Metal1"),
+                      netname="VSS", name="VSS_middle"))
     add_pin(design, "VDDD", "Metal1", 0, rail_bottom, pitch, rail_top)
+    design.append(Pin(xy=np.array([[0, base + rail_bottom], [pitch, base + rail_top]]), layer=pin("Metal1"),
+                      netname="VDDD", name="VDDD_top"))
 
-    # The two VSS rails meet on a Metal2 strap between the QB and Q wires.
+    # Slave B's VDDD rail cannot meet the master's between the clock lines, so it meets the level
+    # shifter's VDDD rail instead, on a Metal4 link that the shifter continues from its bottom edge.
+    link_y = base + (rail_bottom + rail_top) // 2
+    for level in (1, 2, 3):
+        via(design, level, LINK_VDDD_X, link_y, below=None, above=None)
+    for metal in ("Metal2", "Metal3"):
+        rect(design, metal, LINK_VDDD_X - STACK_LENGTH // 2, link_y - LANDING_HALF, LINK_VDDD_X + STACK_LENGTH // 2,
+             link_y + LANDING_HALF)
+    rect(design, "Metal4", LINK_VDDD_X - WIRE_HALF, link_y - LANDING_HALF - LINK_EXTRA, LINK_VDDD_X + WIRE_HALF, top)
+    design.append(Pin(xy=np.array([[LINK_VDDD_X - WIRE_HALF, top - PIN_LENGTH], [LINK_VDDD_X + WIRE_HALF, top]]),
+                      layer=pin("Metal4"), netname="VDDD", name="VDDD_link"))
+
+    # The shifter's VSS rail faces slave B's VDDD rail, so it is reached on Metal4 from the middle VSS
+    # rail: up a free column between the MB and CLK straps, and over to the shifter's column at the top.
+    middle = base
+    for level in (1, 2, 3):
+        via(design, level, VSS_RISER_X, middle, below=None, above=None)
+    for metal in ("Metal2", "Metal3"):
+        rect(design, metal, VSS_RISER_X - LANDING_HALF, middle - STACK_LENGTH // 2, VSS_RISER_X + LANDING_HALF,
+             middle + STACK_LENGTH // 2)
+    turn = top - WIRE_HALF - TOP_CLEAR - WIRE_HALF
+    rect(design, "Metal4", VSS_RISER_X - WIRE_HALF, middle - LANDING_HALF, VSS_RISER_X + WIRE_HALF, turn + WIRE_HALF)
+    rect(design, "Metal4", VSS_RISER_X - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, turn + WIRE_HALF)
+    rect(design, "Metal4", centre - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, top)
+    design.append(Pin(xy=np.array([[centre - WIRE_HALF, turn - WIRE_HALF], [centre + WIRE_HALF, top]]),
+                      layer=pin("Metal4"), netname="VSS", name="VSS_link"))
+
+    # The master's VSS rail meets the middle one on a Metal2 strap between the QB and Q wires.
     strap, link = wire_columns(layout)
     for y in (tap_middle, mirror(tap_middle)):
         via(design, 1, strap, y, below=None, above=None)
@@ -88,7 +145,7 @@ def generate(section, templates, name=NAME, pitch=None):
          mirror(tap_middle) + LANDING_HALF)
 
     # CLOCK LINES
-    # CLK runs over the master's clock contacts and CLKB over the slave's. The slave takes the clocks
+    # CLK runs over the master's clock contacts and CLKB over slave A's. A slave takes the clocks
     # swapped, so the CLKB gate of each latch is wired to the far line by a Metal2 stub. The master's
     # stub lands one device step to the left on its pad, clear of the slave's.
     lines = {"CLK": clock, "CLKB": mirror(clock)}
@@ -107,26 +164,62 @@ def generate(section, templates, name=NAME, pitch=None):
         via(design, 2, x, line_y, below=None, above=None)
         rect(design, "Metal2", x - WIRE_HALF, lines["CLK"] - LANDING_HALF, x + WIRE_HALF, lines["CLKB"] + LANDING_HALF)
 
+    # Slave B's clock contacts lie a latch height above the lines, so each reaches its line on
+    # Metal4: its CLKB pad takes CLK and its CLK pad takes CLKB.
+    pad_y = base + clock
+    for x, line_y in ((gates["clkb"], lines["CLK"]), (clkb_strap, lines["CLKB"])):
+        via(design, 1, x, pad_y, below=None, above=None)
+        via(design, 2, x, pad_y, below=None, above=None)
+        via(design, 3, x, pad_y, below=None, above=None)
+        for metal in ("Metal2", "Metal3"):
+            rect(design, metal, x - LANDING_HALF, pad_y - LANDING_HALF, x + LANDING_HALF,
+                 pad_y - LANDING_HALF + STACK_LENGTH)
+        via(design, 3, x, line_y, below=None, above=None)
+        rect(design, "Metal4", x - WIRE_HALF, line_y - LANDING_HALF, x + WIRE_HALF, pad_y + LANDING_HALF)
+
     # D FROM THE BOTTOM EDGE
-    centre = tracks["centre"]
     rect(design, "Metal2", centre - WIRE_HALF, 0, centre + WIRE_HALF, high)
     add_pin(design, "D", "Metal2", centre - WIRE_HALF, 0, centre + WIRE_HALF, PIN_LENGTH)
 
-    # MASTER Q TO SLAVE D
-    # It leaves the master's PMOS bridge to the right and rises past the slave's bridge end.
-    outer = columns["outer"]
+    # MASTER Q TO SLAVE A
+    # It leaves the master's PMOS bridge to the right and rises past slave A's bridge end.
     rect(design, "Metal2", outer, bridge - WIRE_HALF, link + WIRE_HALF, bridge + WIRE_HALF)
     rect(design, "Metal2", link - WIRE_HALF, bridge - WIRE_HALF, link + WIRE_HALF, mirror(high) + WIRE_HALF)
     rect(design, "Metal2", outer, mirror(high) - WIRE_HALF, link + WIRE_HALF, mirror(high) + WIRE_HALF)
 
-    # SLAVE Q AND QB TO THE TOP EDGE
-    left, right = tracks["left"], tracks["right"]
-    rect(design, "Metal2", left - WIRE_HALF, mirror(n_middle), left + WIRE_HALF, height)
-    add_pin(design, "Q", "Metal2", left - WIRE_HALF, height - PIN_LENGTH, left + WIRE_HALF, height)
-    qb, y = columns["qb"], mirror(n_middle)
+    # MASTER QB TO SLAVE B
+    # Up from the master's QB wire on Metal4, over slave A, and onto slave B's D wire.
+    landing_y = base + high
+    via(design, 2, qb, bridge, below=None, above=None)
+    via(design, 3, qb, bridge, below=None, above=None)
+    rect(design, "Metal3", qb - LANDING_HALF, bridge + LANDING_HALF - STACK_LENGTH, qb + LANDING_HALF,
+         bridge + LANDING_HALF)
+    rect(design, "Metal4", qb - WIRE_HALF, bridge - LANDING_HALF, qb + WIRE_HALF, landing_y + LANDING_HALF)
+    via(design, 3, qb, landing_y, below=None, above=None)
+    rect(design, "Metal3", qb - LANDING_HALF, landing_y - WIRE_HALF, drop + LANDING_HALF, landing_y + WIRE_HALF)
+    via(design, 2, drop, landing_y, below=None, above=None)
+
+    # Q: SLAVE B'S QB TO THE LEFT TRACK AT THE TOP EDGE
+    jog = base + bridge + LANDING_HALF + METAL2_SPACE + WIRE_HALF
+    rect(design, "Metal2", qb - WIRE_HALF, base + bridge, qb + WIRE_HALF, jog + WIRE_HALF)
+    rect(design, "Metal2", qb - WIRE_HALF, jog - WIRE_HALF, left + WIRE_HALF, jog + WIRE_HALF)
+    rect(design, "Metal2", left - WIRE_HALF, jog - WIRE_HALF, left + WIRE_HALF, top)
+    add_pin(design, "Q", "Metal2", left - WIRE_HALF, top - PIN_LENGTH, left + WIRE_HALF, top)
+
+    # QB: SLAVE A'S QB TO THE RIGHT TRACK AT THE TOP EDGE
+    # Slave B's D and bridge wires cross the right track, so QB passes them on Metal4.
+    y = mirror(n_middle)
+    exit_y = top - LANDING_HALF - TOP_CLEAR
     via(design, 2, qb, y, below=None, above=None)
-    via(design, 2, right, y, below=None, above=None)
-    rect(design, "Metal3", qb - LANDING_HALF, y - WIRE_HALF, right + LANDING_HALF, y + WIRE_HALF)
-    rect(design, "Metal2", right - WIRE_HALF, y - LANDING_HALF, right + WIRE_HALF, height)
-    add_pin(design, "QB", "Metal2", right - WIRE_HALF, height - PIN_LENGTH, right + WIRE_HALF, height)
+    via(design, 3, riser, y, below=None, above=None)
+    rect(design, "Metal3", qb - LANDING_HALF, y - WIRE_HALF, riser + LANDING_HALF, y + WIRE_HALF)
+    rect(design, "Metal4", riser - WIRE_HALF, y - LANDING_HALF, riser + WIRE_HALF,
+         exit_y + LANDING_HALF)
+    via(design, 3, riser, exit_y, below=None, above=None)
+    via(design, 2, riser, exit_y, below=None, above=None)
+    rect(design, "Metal3", riser - LANDING_HALF, exit_y + LANDING_HALF - STACK_LENGTH, riser + LANDING_HALF,
+         exit_y + LANDING_HALF)
+    # The exit runs up to the edge under the whole of the shifter's wider INB track, which leaves no notch.
+    rect(design, "Metal2", right - LANDING_HALF, exit_y - WIRE_HALF, riser + LANDING_HALF, top)
+    add_pin(design, "QB", "Metal2", right - WIRE_HALF, exit_y - WIRE_HALF, right + WIRE_HALF, top)
     return design
