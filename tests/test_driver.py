@@ -12,6 +12,7 @@ from pocketarray.floorplan import WELL_EDGE, column_tracks
 from pocketarray.netlist import render
 from pocketarray.tech.sg13g2 import devices
 from pocketarray.tech.sg13g2.export import export
+from pocketarray.tech.sg13g2.layers import NUMBERS
 
 from layout_helpers import pins, region, section_with
 
@@ -35,6 +36,16 @@ def test_rows_by_hand():
     assert (y["stack"], y["stack_top"]) == (3090, 8150)
     assert y["hold"] == (9390, 11390)
     assert driver.size(SECTION, PITCH) == (3750, HEIGHT)
+
+
+def test_inverter_pmos_by_hand():
+    # INN pmos 220 nm over its pad, INP pmos 540 higher for two gate ends and the poly space, each
+    # drain line at the middle of its pmos, the bridge halfway between them
+    y = driver.plan(driver.device_sizes(SECTION), PITCH)["y"]
+    assert (y["inverter_pn"], y["inverter_pp"]) == ((3885, 4185), (4725, 5025))
+    assert (y["inn_pad"], y["inp_pad"]) == (3665, 5245)
+    assert (y["xn_line"], y["xp_line"], y["bridge"]) == (4035, 4875, 4455)
+    assert y["gn_line"] - y["gp_line"] == 405
 
 
 @pytest.fixture(scope="module")
@@ -112,6 +123,45 @@ def test_halves_are_mirror_images_below_the_gates(built):
         assert not shapes.is_empty() and (shapes ^ shapes.transformed(mirror)).is_empty(), layer
 
 
+def net_wire(layout, cell, probes):
+    """Area and perimeter in nm of each probed net on every conducting layer, by name. A probe is
+    (layer, x, y) on a shape of the net."""
+    netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: netlist.make_layer(layout.layer(NUMBERS[name], 0), name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    layers["diffusion"] = layers["Activ"] - layers["GatPoly"]
+    netlist.register(layers["diffusion"], "diffusion")
+    for lower, upper in (("GatPoly", "Cont"), ("diffusion", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
+                         ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")):
+        netlist.connect(layers[lower], layers[upper])
+    for name in ("GatPoly", "diffusion", "Metal1", "Metal2", "Metal3"):
+        netlist.connect(layers[name])
+    netlist.extract_netlist()
+    found = {}
+    for net, (layer, x, y) in probes.items():
+        probed = netlist.probe_net(layers[layer], kdb.Point(x, y))
+        assert probed is not None, net
+        found[net] = {name: (shapes.area(), shapes.perimeter()) for name in ("GatPoly", "diffusion", "Metal1", "Metal2")
+                      for shapes in [netlist.shapes_of_net(probed, layers[name], True)]}
+    return found
+
+
+def test_halves_carry_the_same_wire(built):
+    layout, cell = built
+    p = driver.plan(driver.device_sizes(SECTION), PITCH)
+    x, y = p["x"], p["y"]
+    middle = (p["stack_bars"][1][0] + p["stack_bars"][1][1]) // 2
+    stack = p["stack_x"][0] - SECTION["w_pullup_um"] * 1000 // 2
+    probes = {"XN": ("Metal2", x["xn"], y["x_line"]), "XP": ("Metal2", x["xp"], y["x_line"]),
+              "GN": ("Metal2", x["gn"], y["g_line"]), "GP": ("Metal2", x["gp"], y["g_line"]),
+              "INN": ("Metal2", x["inn"], 100), "INP": ("Metal2", x["inp"], 100),
+              "MN": ("Metal1", stack, middle), "MP": ("Metal1", PITCH - stack, middle)}
+    wire = net_wire(layout, cell, probes)
+    for n_net, p_net in (("XN", "XP"), ("GN", "GP"), ("INN", "INP"), ("MN", "MP")):
+        assert wire[n_net]["Metal1"][0] > 0, n_net
+        assert wire[n_net] == wire[p_net], (n_net, p_net)
+
+
 def test_follows_a_wider_pitch(templates):
     layout, cell = build(templates, 3760)
     found = pins(layout, cell)
@@ -134,8 +184,8 @@ def test_narrow_pitch_is_refused(templates):
     ("l_pulldown_um", 1.075, 1.08, "pulldown pair .* does not fit"),
     ("l_hold_um", 0.535, 0.54, "no room for the substrate taps"),
     ("w_hold_um", 0.995, 0.99, "too narrow for its substrate taps"),
-    ("w_inv_p_um", 0.92, 0.925, "leaves no room for a line"),
-    ("l_pullup_um", 1.38, 1.37, "leaves no room for a line"),
+    ("w_inv_p_um", 0.525, 0.53, "drain line of the XP inverter does not cross"),
+    ("l_pullup_um", 1.66, 1.655, "drain line of the XP inverter does not cross"),
 ])
 def test_size_limits(key, last, past, words):
     assert driver.size(dict(SECTION, **{key: last}), PITCH)[0] == PITCH

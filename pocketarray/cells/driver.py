@@ -218,25 +218,35 @@ def plan(sizes, pitch):
                 return line
         raise DriverError(f"a pull-up of L {sizes['l_pullup']} nm leaves no room for a line above y {low} nm")
 
-    # INVERTER PMOS, INPUT PADS BELOW EACH
-    # The inverter pmos for INN comes first; its drain line runs out over the stack's lower gate to
-    # the outer gate pad of the same net.
+    # INVERTER PMOS
+    # The INN pmos sits low with its pad below, the INP pmos above it with its pad on top. Each
+    # drain line runs out over the lower pull-up gate on its own side, so the two are mirror images
+    # at different heights. The INP pmos takes VDDA from the INN source through a bridge between them.
     pad_low = y["vdda"][1] + METAL_SPACE + LANDING_HALF
     bottom = max(y["tie"][1] + SELECT_TO_NPLUS + PMOS_SELECT, pad_low + CONTACT // 2 + CONTACT_TO_ACTIVE)
     y["inverter_pn"] = (bottom, bottom + sizes["w_inv_p"])
     y["inn_pad"] = bottom - CONTACT_TO_ACTIVE - CONTACT // 2
-    y["xn_line"] = bottom + sizes["w_inv_p"] // 2
-    y["xn_line"] -= y["xn_line"] % RESOLUTION
-    if not over_gate(y["xn_line"], pad=True, among=gates[:1]):
-        raise DriverError("the drain line of the INN inverter does not cross the lower pull-up gate")
-    bottom = y["inverter_pn"][1] + PAD_REACH + POLY_SPACE + GATE_EXTENSION
+    bottom = y["inverter_pn"][1] + max(2 * GATE_EXTENSION + POLY_SPACE, 2 * (METAL_SPACE + LINE_HALF))
     y["inverter_pp"] = (bottom, bottom + sizes["w_inv_p"])
-    y["inp_pad"] = bottom - CONTACT_TO_ACTIVE - CONTACT // 2
-    y["xp_line"] = first_over_gate(y["inverter_pp"][1] + METAL_SPACE + LINE_HALF)
+    y["inp_pad"] = y["inverter_pp"][1] + CONTACT_TO_ACTIVE + CONTACT // 2
+    y["inp_shield"] = y["inp_pad"] + LANDING_HALF + METAL_SPACE + LINE_HALF
+    y["bridge"] = (y["inverter_pn"][1] + bottom) // 2
+    y["bridge"] -= y["bridge"] % RESOLUTION
+    for net, device in (("xn", "inverter_pn"), ("xp", "inverter_pp")):
+        line = (y[device][0] + y[device][1]) // 2
+        y[net + "_line"] = line - line % RESOLUTION
+        if not over_gate(y[net + "_line"], pad=True, among=gates[:1]):
+            raise DriverError(f"the drain line of the {net.upper()} inverter does not cross the lower pull-up gate")
 
     # CROSS LINES TO THE UPPER GATES
+    # They sit in the middle of the upper gates, as far from the middle bars as from the drains.
     step = VIA_HALF + METAL_SPACE + LINE_HALF
-    y["gp_line"] = first_over_gate(y["xp_line"] + step, pad=True, among=gates[1:])
+    line = first_over_gate(y["inp_shield"] + 2 * LINE_HALF + METAL_SPACE, pad=True, among=gates[1:])
+    middle = (gates[1][0] + gates[1][1] - step) // 2
+    middle -= middle % RESOLUTION
+    if middle > line and all(over_gate(height, pad=True, among=gates[1:]) for height in (middle, middle + step)):
+        line = middle
+    y["gp_line"] = line
     y["gn_line"] = first_over_gate(y["gp_line"] + step, pad=True, among=gates[1:])
     y["well"][1] = y["stack_top"] + WELL_ENCLOSURE
 
@@ -353,7 +363,9 @@ def generate(section, templates, name=NAME, pitch=None):
 
     # INPUTS
     # Each input climbs its track from the bottom edge, lands on the nmos gate of its inverter
-    # between the nmos pairs, and jogs to the centre under the gate of its inverter pmos.
+    # between the nmos pairs, and jogs to the centre at the gate pad of its inverter pmos. Both
+    # tracks run up to the higher pad, so that OUT and OUTB see the same wire.
+    input_top = max(y["inn_pad"], y["inp_pad"]) + m2
     for net, track, nmos, pmos, pmos_pad in (("INN", x["inn"], inverter_n[0], inverter_pn, y["inn_pad"]),
                                               ("INP", x["inp"], inverter_n[1], inverter_pp, y["inp_pad"])):
         pad_x = p["input_pad_x"] if track < centre else mirror(p["input_pad_x"])
@@ -363,7 +375,7 @@ def generate(section, templates, name=NAME, pitch=None):
         contact_pad(design, centre, pmos_pad, box(pmos, "G"))
         landing(design, centre, pmos_pad)
         span(design, "Metal2", track, centre, pmos_pad, m2)
-        column(design, "Metal2", track, 0, pmos_pad + m2, m2)
+        column(design, "Metal2", track, 0, input_top, m2)
         add_pin(design, net, "Metal2", track - m2, 0, track + m2, PIN_LENGTH)
 
     # INVERTER DRAINS TO THE PULL-DOWN GATES AND OUT TO THE OUTER TRACKS
@@ -388,22 +400,26 @@ def generate(section, templates, name=NAME, pitch=None):
     rect(design, "Metal1", 0, y["vdda"][0], pitch, y["vdda"][1])
     add_pin(design, "VDDA", "Metal1", 0, y["vdda"][0], pitch, y["vdda"][1])
     tap_strip.draw(design, "ntap", centre - TIE_WIDTH // 2, y["tie"][0], centre + TIE_WIDTH // 2, y["tie"][1])
-    source = centre_x(inverter_pp, "D")
-    column(design, "Metal1", source, y["vdda"][1] - RESOLUTION, y["inverter_pp"][0] + RESOLUTION, BAR_HALF)
+    source_n, source_p = centre_x(inverter_pn, "D"), centre_x(inverter_pp, "S")
+    column(design, "Metal1", source_n, y["vdda"][1] - RESOLUTION, y["bridge"] + LINE_HALF, BAR_HALF)
+    span(design, "Metal1", source_p - BAR_HALF, source_n + BAR_HALF, y["bridge"], LINE_HALF)
+    column(design, "Metal1", source_p, y["bridge"] - LINE_HALF, y["inverter_pp"][0] + RESOLUTION, BAR_HALF)
+
+    # The INN pad lies a metal space above the VDDA rail, so the INP pad gets a VDDA line as
+    # close above it, to load OUT and OUTB alike.
+    column(design, "Metal1", source_p, y["inverter_pp"][1] - RESOLUTION, y["inp_shield"], BAR_HALF)
+    span(design, "Metal1", source_p - BAR_HALF, mirror(source_p) + BAR_HALF, y["inp_shield"], LINE_HALF)
 
     # INVERTER PMOS DRAINS AND THE OUTER GATE PADS
-    # XN runs out at the row of its pmos; XP climbs over its own pmos first.
+    # The XN track runs on past its via to the height of the XP via, to match the XP track.
     outer_n = box(mpa_n, "G")[0] + GATE_EXTENSION - CONTACT_TO_ACTIVE - CONTACT // 2
     contact_pad(design, outer_n, y["xn_line"], box(mpa_n, "G"))
-    contact_pad(design, mirror(outer_n), y["xn_line"], box(mpa_p, "G"))
+    contact_pad(design, mirror(outer_n), y["xp_line"], box(mpa_p, "G"))
     line_to_via(design, centre_x(inverter_pn, "S") + BAR_HALF, x["xn"], y["xn_line"])
-    span(design, "Metal1", mirror(outer_n), x["xp"], y["xn_line"], LINE_HALF)
-    landing(design, x["xp"], y["xn_line"])
-    drain = centre_x(inverter_pp, "S")
-    elbow(design, drain, y["inverter_pp"][1] - RESOLUTION, x["xp"] + VIA_HALF, y["xp_line"])
-    via(design, "via1", x["xp"], y["xp_line"])
-    column(design, "Metal2", x["xn"], y["x_line"] - m2, y["xn_line"] + m2, m2)
-    column(design, "Metal2", x["xp"], y["x_line"] - m2, y["xp_line"] + m2, m2)
+    line_to_via(design, centre_x(inverter_pp, "D") - BAR_HALF, x["xp"], y["xp_line"])
+    x_top = max(y["xn_line"], y["xp_line"]) + m2
+    column(design, "Metal2", x["xn"], y["x_line"] - m2, x_top, m2)
+    column(design, "Metal2", x["xp"], y["x_line"] - m2, x_top, m2)
 
     # STACK MIDDLE NODES
     # Their bars join nothing, so each is lengthened outwards to meet the Metal1 area rule.
