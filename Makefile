@@ -50,12 +50,13 @@ CORNER ?= tt
 NETLISTS ?= build/netlist
 SEP = $(if $(filter build/extracted,$(NETLISTS)),_,.)
 
+# Each deck and corner runs in a folder of its own, so corners can run side by side (make -j3 design-X ...).
 design-%: build
-	rm -rf build/design/$* && mkdir -p build/design/$*
-	cp benches/$*.sp $(NETLISTS)/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/
-	echo 'set sep = "$(SEP)"' >> build/design/$*/.spiceinit
-	$(PYTHON) -m pocketarray.corner $(CORNER) > build/design/$*/corner.inc
-	cd build/design/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z0-9_()]+ = '
+	rm -rf build/design/$*/$(CORNER) && mkdir -p build/design/$*/$(CORNER)
+	cp benches/$*.sp $(NETLISTS)/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/$*/$(CORNER)/
+	echo 'set sep = "$(SEP)"' >> build/design/$*/$(CORNER)/.spiceinit
+	$(PYTHON) -m pocketarray.corner $(CORNER) > build/design/$*/$(CORNER)/corner.inc
+	cd build/design/$*/$(CORNER) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $*.sp | grep -E '^[a-z0-9_()]+ = '
 
 test: unit check-layout signoff
 
