@@ -8,7 +8,7 @@ The segmented DAC paper (Section III.C) places its latches after the level shift
 Circuit
 -------
 
-The latch is a static CMOS latch with transmission gates. An input gate passes D to the storage node while CLK is high, an inverter makes QB and a second inverter makes Q, and a feedback gate closes the loop from Q while CLK is low. The retimer is two latches. The master is transparent while CLK is high and the slave, with CLK and CLKB swapped, while CLK is low, so the new bit leaves on the falling edge. Q and QB both come from inverter outputs, and QB leads Q by one inverter delay.
+The latch is a static CMOS latch with transmission gates. An input gate passes D to the storage node while CLK is high, an inverter makes QB and a second inverter makes Q, and a feedback gate closes the loop from Q while CLK is low. The retimer is three latches. The master is transparent while CLK is high, and two slaves, with CLK and CLKB swapped, while CLK is low, so the new bit leaves on the falling edge. Slave A takes the master's Q and slave B its QB. The retimer's QB is slave A's QB and its Q is slave B's QB, so each output comes one inverter after a storage node, and both storage nodes are written through equal gates at the same edge. The slaves' own Q outputs only close their feedback loops. With a single slave, QB led Q by one inverter delay, and the two directions of the channel differed by that delay and more (Direction difference, below).
 
 The level shifter has an sg13_lv NMOS input pair driven by Q and QB. An sg13_hv_nmos cascode with its gate at VDDD sits on each input drain, so the input drains stay below VDDD less a threshold and no sg13_lv device sees VDDA. Cross-coupled sg13_hv_pmos loads pull the outputs to VDDA. OUT follows Q.
 
@@ -186,44 +186,45 @@ Layout
 
 Every cell of the column is exactly one channel pitch wide. ``pocketarray.floorplan`` takes the pitch from the built dac8_array, its bounding box over 19 channels rounded down to 10 nm, which gives 3.75 um. The latch cannot be drawn below 3.67 um, so the pitch never falls under that, and a narrower array would leave the matrix wider than the array. The latch generator also stops above 4.19 um, where the fixed column tracks no longer land on its device strips.
 
-.. list-table:: Cell sizes, printed by the build at commit 948d3bd
+.. list-table:: Cell sizes, printed by the build (``make build``) at commit 1ea1caa
    :header-rows: 1
 
    * - cell
      - width (um)
      - height (um)
    * - latch
-     - 3.750
+     - 3.740
      - 3.455
    * - retimer
-     - 3.750
-     - 6.440
+     - 3.740
+     - 10.110
    * - level_shifter
-     - 3.750
+     - 3.740
      - 10.735
    * - driver
-     - 3.750
+     - 3.740
      - 11.910
    * - switch_pair, switch_pair_b0
-     - 3.750
+     - 3.740
      - 16.520
    * - channel_unary, channel_b0
-     - 3.750
-     - 45.605
+     - 3.740
+     - 49.275
 
 - The cells stack into one column with the retimer at the bottom and the level shifter abutted on top. Signals pass between them on Metal2 at three column tracks, 0.5 um either side of the centre and at the centre. The tracks end on the cell edges with a pin there.
 - Supply rails run the full width on Metal1 and CLK and CLKB on Metal3, so that the 19 channels of a row join by abutment.
-- NWell keeps 0.9 um inside the top and bottom edge of every cell. Two abutted cells then leave the 1.8 um of PWell that NWells of different nets need (NW.b1). The VDDD well of the latches and the VDDA well of the shifter loads are such a pair.
+- NWell keeps 0.9 um inside the top and bottom edge of every cell but the retimer's top edge. Two abutted cells then leave the 1.8 um of PWell that NWells of different nets need (NW.b1). Slave B's VDDD well ends 60 nm under the retimer's top edge, where the shifter's substrate ties lie 185 nm above it (NW.f, 240 nm), and the shifter's VDDA well starts 7.6 um higher.
 - Each cell carries its own taps, drawn as straight strips by ``pocketarray/primitives/tap_strip.py`` without nBuLay.
-- In the retimer the slave is mirrored onto the master and shares its VDDD rail, ntap and NWell. The master's CLKB stub lands one device step to the left, which crosses the clocks for the slave.
+- In the retimer slave A is mirrored onto the master and shares its VDDD rail, ntap and NWell, and slave B sits unmirrored on slave A's VSS rail. The master's CLKB stub lands one device step to the left, which crosses the clocks for slave A. Slave B's clock pads lie a latch height above the clock lines and reach them on two Metal4 straps. The master's QB reaches slave B's input on Metal4, and slave A's QB passes slave B on Metal4 to the right track at the top.
+- Slave B's VDDD rail cannot meet the master's inside the retimer, because no via stack fits between the clock lines on the master's rail. It meets the shifter's VDDD rail on a Metal4 link at x = 0.355 um instead, and the shifter's VSS rail, which now faces that VDDD rail across the seam, meets the retimer's middle VSS rail on a Metal4 link on the centre track. Each cell draws its half of a link with a via stack on its rail.
 - The shifter's two halves are drawn as mirror images about the centre of the pitch, and a unit test holds the base layers to that. The OUT wire is 405 nm longer than the OUTB wire on Metal2. Extraction gives 1.89 fF on OUT and 1.79 fF on OUTB, about 1 % of the bench load.
 - The hv devices of the shifter sit in one ThickGateOx band that runs the full width. The input pair keeps 0.86 um from it (the cascode's oxide plus TGO.d).
 
-- The channel (``pocketarray/cells/channel.py``) stacks the retimer, the level shifter, the driver and the switch pair of its unit count, read from their built layouts, so one generator gives all five channels. Signals pass at the column tracks as before. Where two rails of one supply face each other across a seam (VSS of the retimer and the shifter) the gap is filled on Metal1. Where two rails of different nets face each other, the channel opens the seam to the 220 nm of M1.e and bridges the Metal2 tracks across it. With the driver's VSS rail 130 nm inside its edge no seam needs that now.
-- The rails of one supply inside the column are not joined to each other in the channel. The retimer's VDDD rail lies between its full-width clock lines on Metal3 and the driver's VDDA rail between Metal2 wires at their least spacing, so no via stack to a strap fits on either. Every rail runs the full pitch, so the rails join along the row, and the matrix must join each supply's rails at the row's end. Each piece carries a pin, and the channel cells list VDDD, VDDA and VSS as joined by the level above in ``signoff/dac8.toml``.
-- The driver places each series pull-up pair (MPA and MPB) as one vertical strip with a shared middle diffusion, turned by 90 degrees, at the two sides of one NWell with the inverter PMOS pair and the ntap between them. The inverter and pull-down NMOS pairs sit below the well and share VSS at the centre line, and the hold pair sits above it with the cell's only ptaps beside it. GP carries 4.6 fF of wiring and GN 3.8 fF, because the P half's routes are longer.
+- The channel (``pocketarray/cells/channel.py``) stacks the retimer, the level shifter, the driver and the switch pair of its unit count, read from their built layouts, so one generator gives all five channels. Signals pass at the column tracks as before. Where two rails of one supply face each other across a seam the gap is filled on Metal1. Where two rails of different nets face each other, the channel opens the seam to the 220 nm of M1.e and bridges the Metal2 tracks across it. With the driver's VSS rail 130 nm inside its edge no seam needs that now.
+- The rails of one supply inside the column are not all joined to each other in the channel. The retimer's lower VDDD rail lies between its full-width clock lines on Metal3 and the driver's VDDA rail between Metal2 wires at their least spacing, so no via stack to a strap fits on either. Every rail runs the full pitch, so the rails join along the row, and the matrix must join each supply's rails at the row's end. Every rail carries a pin, and the channel cells, and the retimer for its two VDDD rails, list the supplies as joined by the level above in ``signoff/dac8.toml``.
+- The driver places each series pull-up pair (MPA and MPB) as one vertical strip with a shared middle diffusion, turned by 90 degrees, at the two sides of one NWell with the inverter PMOS pair and the ntap between them. The inverter and pull-down NMOS pairs sit below the well and share VSS at the centre line, and the hold pair sits above it with the cell's only ptaps beside it. Each net of the P half carries the same wire as its N half (Direction difference, below).
 - The switch pair draws every row as OUTN, GN, SW, GP, OUTP with SW shared on the centre track. Two switch rows of n x 375 nm and two dummy rows of (16 - n) x 375 nm stack on two continuous poly columns, so every channel has the same height. A four-gate row would need 3.62 um of active, more than the 3.54 um that the pitch leaves. OUTP and OUTN leave on 1 um Metal3 lines 240 nm apart, about 0.86 fF of coupling per channel.
-- The switch pair's height is set by its 12 um of fingers and the driver's by the 2 um pull-ups. The column is 45.6 um tall against the 30 um that the area plan aims at.
+- The switch pair's height is set by its 12 um of fingers and the driver's by the 2 um pull-ups. The column is 49.3 um tall against the 30 um that the area plan aims at.
 
 All the cells are clean in DRC, LVS and extraction in the sign-off run (``make signoff`` at commit 948d3bd).
 
@@ -275,7 +276,7 @@ Channel testbench
 
 The channel testbench (``benches/channel.sp``) runs the extracted unary and B0 channels side by side from one clock and one D, as in the shifter bench. Each channel's SW is fed by its real source, 16 or 1 extracted unit cells biased as in the zout bench, through a zero-volt source between their drains and SW. OUTP and OUTN go to rload and cload, and an ideal 480 uA into each output stands for 120 units of the other channels, so both sit near mid-scale. The current moves to OUTP on the third falling CLK edge and back to OUTN on the fourth.
 
-For each channel and direction the deck prints the voltage at which GP and GN cross, the peak rise of SW over its level 0.2 ns before the edge, the least current through the zero-volt source over its value before the edge, and the delay from the 50 % point of the falling CLK edge to the gate crossing. The window runs for 0.45 of a clock period. The currents at OUTP and OUTN are not used, because they carry the switches' gate charge (Design review, R11). The post script prints the largest voltage across two terminals of any sg13_lv device of both channels. Rows of our own hold the worst of both channels and both directions at tt, slow and fast: the SW rise at 0.1 V or less, the current at 0.95 of I_channel or more, and lv_vmax_v at 1.5 V or less.
+For each channel and direction the deck prints the voltage at which GP and GN cross, the peak rise of SW over its level 0.2 ns before the edge, the least current through the zero-volt source over its value before the edge, and the delay from the 50 % point of the falling CLK edge to the gate crossing. The window runs for 0.45 of a clock period. The currents at OUTP and OUTN are not used, because they carry the switches' gate charge (Design review, R11). The post script prints the largest voltage across two terminals of any sg13_lv device of both channels. Rows of our own hold the worst of both channels and both directions at tt, slow and fast: the SW rise at 0.1 V or less, the current at 0.95 of I_channel or more, lv_vmax_v at 1.5 V or less, and the difference between the delays of the two directions (delay_dir_ps) at 60 ps or less (Direction difference, below).
 
 The B0 cascode current is 4 uA. With ngspice's default tolerances its least value over an edge moved by several percent from one set of options to the next, 0.91 at one setting and 0.97 at another on the same schematic, so the deck sets reltol = 1e-5, abstol = 1e-14 and chgtol = 1e-17, where it settles.
 
@@ -344,6 +345,72 @@ lv_vmax_v read 1.267, 1.166 and 1.370 V at tt, slow and fast, in the retimer as 
 
 The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.43 / 1.38 um, about twice the strength, in the design file, so LVS still matches. These are the widest and shortest pull-ups that the driver generator draws at the 3.74 um pitch; the first version of the patch took 0.44 um, which stopped fitting when the pitch fell from 3.75 um. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with 0.44 um, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV, and on a copy of commit f261fe4 with 0.43 um and the bias cell to 0.937 and 68 mV. It is caught by channel_current.
 
+Direction difference
+--------------------
+
+A step of the channel to OUTP and a step back to OUTN should reach the switch gates equally late. If every step to OUTP comes dt later than a step to OUTN, each code step of the DAC lands early or late by dt/2 with its sign, an error of (dt/2)|dx/dt| on a tone x. Its second harmonic is (dt/2) w 4/(3 pi) of the tone, since |cos| carries 4/(3 pi) at twice its frequency. At the dynamic bench's 6.64 MHz, dt = 60 ps gives 5.3e-4, or -65.5 dB. That is the share that the matrix's skew budget sets aside for the direction difference (Skew budget for the matrix, below), and the row channel_delay_dir holds it: the larger of the two channels' differences, the delay to the gate crossing of a step to OUTP less that of a step to OUTN in size, at 60 ps or less at tt, slow and fast.
+
+The design deck ``benches/channel_stages.sp`` runs the channel bench's stimulus and prints the time of each stage's leading edge in both directions. In a step to OUTP the edges that start the switching are Q rising, OUTB falling, XP rising and GP falling, and in a step back they are QB rising, OUT falling, XN rising and GN falling. It runs on the schematics (``make design-channel_stages CORNER=tt``) or on the extracted cells (``NETLISTS=build/extracted``).
+
+.. list-table:: Stage differences, step to OUTP less step to OUTN, unary channel at tt, commit 021f4fa (one slave)
+   :header-rows: 1
+
+   * - stage
+     - schematic (ps)
+     - extracted (ps)
+   * - Q against QB rising
+     - 70.3
+     - 84.0
+   * - shifter, OUTB against OUT falling
+     - 67.3
+     - 84.2
+   * - driver inverter, XP against XN rising
+     - 67.1
+     - 114.0
+   * - switch gate, GP against GN falling to VDDA/2
+     - 67.2
+     - 179.1
+   * - gate crossing
+     - 67.6
+     - 167.1
+
+Two causes add up. On the schematic the whole difference is the slave latch's: QB came one inverter before Q, and the shifter's leading edge was started by Q in one direction and by QB in the other. The extracted cells add 95 ps in the driver, whose P half carried more wire than its N half (XP 3.1 fF against XN 2.0 fF, of which 1.38 fF against 0.66 fF to the gate that it drives, and GP 6.1 fF against GN 5.3 fF).
+
+- The retimer now has two slaves (Circuit, above), so Q and QB each come one inverter after a storage node, and both nodes are written at the same edge. The retimer grew from 6.44 um to 10.11 um and the channel from 45.6 um to 49.3 um.
+- The driver was redrawn so that each net of the P half carries the same wire as its N half. The two inverter pmos stay stacked, since side by side they do not fit the pitch. The INP pmos now drains to its own side and takes VDDA over a bridge from the INN pmos source. The input and X tracks of both halves end at one height, a VDDA line above the INP pad matches the rail below the INN pad, and the cross lines sit in the middle of the upper pull-up gates. Extraction gives XP / XN 2.26 / 2.27 fF and GP / GN 5.75 / 5.70 fF in channel_unary. A unit test traces both halves of the drawn cell and holds their wire to equal area and perimeter on every layer up to Metal2.
+
+.. list-table:: Stage differences after the change, extracted cells (``make design-channel_stages NETLISTS=build/extracted``, commit 1ea1caa)
+   :header-rows: 1
+
+   * - stage
+     - tt (ps)
+     - slow (ps)
+     - fast (ps)
+   * - Q against QB rising
+     - -7.0
+     - -11.3
+     - -4.1
+   * - shifter
+     - -11.1
+     - -20.2
+     - -6.2
+   * - driver inverter
+     - -12.5
+     - -23.5
+     - -6.9
+   * - switch gate
+     - -10.8
+     - -22.2
+     - -5.7
+   * - gate crossing, unary / B0
+     - -11.2 / -10.2
+     - -23.0 / -23.1
+     - -6.1 / -5.1
+
+On the schematic the two directions now agree within 0.7 ps at every corner. What is left on the extracted cells comes before the driver. QB's wire to the top of the retimer passes slave B on Metal4 and carries 2.44 fF against Q's 1.24 fF, which makes QB 7 ps late at tt, and the shifter adds 4 to 9 ps more in the same sense, which we have not traced. A step to OUTN therefore arrives a little late.
+
+The planted fault ``tests/faults/slow_qb.patch`` takes the retimer's QB from slave B's second inverter in place of slave A's first, in the schematic and the layout alike, so LVS still matches and QB again comes one inverter after Q. In a copy of commit 11bc71f with the patch, the stage deck on the extracted cells gave a direction difference of 94, 166 and 58 ps at tt, slow and fast, so channel_delay_dir fails at tt and slow.
+
 Crossings
 ---------
 
@@ -404,6 +471,8 @@ The same bench was run once outside CI at the nine crossings of the specificatio
      - 1.266
 
 The worse split-supply crossing is ss at -40 C with VDDA 3.63 V and VDDD 1.08 V, where the shifter flips with a rising delay of 1.706 ns and a falling delay of 1.004 ns, the slowest falling edge of all. The slowest rising edge is at ss, 85 C and 2.97 V. level_low stayed under 2e-7 at every crossing.
+
+With the retimer of two slaves the shifter bench was run at the nine crossings again (``signoff sim signoff/crossings.toml shifter`` at commit 4b098ca). Every crossing met every row. The longest rising delay is 1.616 ns at ss, 85 C and 2.97 V, the longest falling delay 0.904 ns at the split crossing ss, -40 C, 3.63 V / 1.08 V, and lv_vmax_v is at most 1.372 V, at ff, -40 C, 3.63 V / 1.32 V.
 
 The channel bench was run at the same nine crossings (``signoff sim signoff/crossings.toml channel`` at commit 7ade5fb). Every crossing met every row. The table gives the worst of both channels and both directions.
 
@@ -483,6 +552,74 @@ The channel bench was run at the same nine crossings (``signoff sim signoff/cros
 
 The worst crossing for the channel is ff at -40 C with wcs passives, the fast corner itself, where the cascode current falls to 0.976. The longest delay is 3.70 ns at the slow corner. At ff and 85 C the switch node is lowest, 1.38 V in the B0 channel, and at the split supply with VDDA at 3.63 V it is highest, 1.74 V, where the unit keeps 1.61 Gohm because VDDA is high too.
 
+With the retimer of two slaves and the redrawn driver, the channel bench was run again at the nine crossings (``signoff sim signoff/crossings.toml channel`` at commit 4b098ca). Every crossing met every row, the new channel_delay_dir among them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - direction difference, unary / B0 (ps)
+     - least current
+     - SW rise (mV)
+     - delay (ns)
+     - lv_vmax (V)
+   * - tt
+     - 11.2 / 10.2
+     - 0.983
+     - 13.0
+     - 2.38
+     - 1.267
+   * - ss, -40 C, 2.97 V / 1.08 V
+     - 23.9 / 22.6
+     - 0.982
+     - 9.3
+     - 2.62
+     - 1.164
+   * - ff, 85 C, 2.97 V / 1.08 V
+     - 10.5 / 9.8
+     - 0.987
+     - 9.8
+     - 2.81
+     - 1.134
+   * - ss, -40 C, 3.63 V / 1.08 V (split)
+     - 25.6 / 25.0
+     - 0.979
+     - 16.5
+     - 2.64
+     - 1.163
+   * - ff, 85 C, 2.97 V / 1.32 V (split)
+     - 6.0 / 4.7
+     - 0.982
+     - 9.8
+     - 2.64
+     - 1.368
+   * - ss, 85 C, 2.97 V / 1.08 V, bcs
+     - 23.0 / 23.1
+     - 0.988
+     - 8.4
+     - 3.50
+     - 1.155
+   * - ff, -40 C, 3.63 V / 1.32 V, wcs
+     - 6.1 / 5.1
+     - 0.976
+     - 19.0
+     - 1.59
+     - 1.372
+   * - sf
+     - 10.4 / 9.5
+     - 0.984
+     - 14.7
+     - 2.48
+     - 1.269
+   * - fs
+     - 12.2 / 10.9
+     - 0.983
+     - 11.5
+     - 2.30
+     - 1.266
+
+The largest direction difference is 25.6 ps, in the unary channel at the split crossing ss, -40 C, VDDA 3.63 V and VDDD 1.08 V, where the retimer is slowest against the rest. In every run a step to OUTN is the later one. By the formula above 25.6 ps puts the second harmonic at -72.9 dB at 6.64 MHz.
+
 Skew
 ----
 
@@ -540,6 +677,31 @@ The driver adds little spread to that of the retimer and shifter, and the unary 
 
 The B0 channel is also late on average, by 0.35 ns against the unary channel. That is a systematic skew and not a spread. If every binary channel lagged by as much, the same estimate over the binary weights alone, with a sum of squares of 85, gives 4.7e-4, or 66.6 dBc. The matrix bench measures the delay of all 19 channels, and from them the post script reads 68.5 dBc at tt (Skew budget for the matrix, below), so no trim is needed for the SFDR row.
 
+With the retimer of two slaves and the redrawn driver, 100 mismatch samples of the channel bench at tt, seeds 1 to 100 (``signoff sim signoff/dac8.toml channel --corner tt --samples 100`` at commit 4b098ca, 49 min on 3 cores), give the following. Every sample met the rows on SW rise (largest 38 mV) and cascode current (least 0.982).
+
+.. list-table:: Delay from the falling CLK edge to the gate crossing at tt, 100 samples, two slaves
+   :header-rows: 1
+
+   * - channel, direction
+     - mean (ns)
+     - sigma (ps)
+   * - unary, to OUTP
+     - 2.038
+     - 13.4
+   * - unary, to OUTN
+     - 2.051
+     - 11.4
+   * - B0, to OUTP
+     - 2.366
+     - 19.4
+   * - B0, to OUTN
+     - 2.379
+     - 19.9
+
+The unary sigma of 13.4 ps gives 1.24e-4, or 78.2 dBc for a typical spur at 6.64 MHz by the estimate above, and 19.9 ps for every channel 74.7 dBc. The spread is that of the earlier retimer, since each slave is the same latch.
+
+A channel's own direction difference spreads too. Over the 100 samples the unary channel's step to OUTP less its step to OUTN has a mean of -13.2 ps and a sigma of 18.2 ps, and delay_dir_ps, the larger of the two channels' differences in size, reaches 78 ps. Seven of the 100 samples read more than 60 ps. The row channel_delay_dir is held at the nominal corners only. The random part differs from channel to channel and acts as skew, not as a common second harmonic: it is part of each direction's sigma above, and the harmonic follows the mean over the unary channels, whose sigma is 18.2 / sqrt(15) = 4.7 ps about the -13 ps.
+
 Skew budget for the matrix
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -554,7 +716,7 @@ The lag grows with the width of each binary channel's dummy fingers, from 164 ps
 Planned core area
 ~~~~~~~~~~~~~~~~~
 
-The floorplan code (``pocketarray.floorplan.core_plan``, ``make floorplan``) reads the built array, matrix and bias and plans the bounding box of dac8_core for each place of the bias. At commit 3190228 it prints:
+The floorplan code (``pocketarray.floorplan.core_plan``, ``make floorplan``) reads the built array, matrix and bias and plans the bounding box of dac8_core for each place of the bias. At commit 1ea1caa it prints:
 
 .. list-table::
    :header-rows: 1
@@ -569,18 +731,18 @@ The floorplan code (``pocketarray.floorplan.core_plan``, ``make floorplan``) rea
      - 5,181.9
    * - dac8_matrix
      - 74.800
-     - 45.605
-     - 3,411.3
+     - 49.275
+     - 3,685.8
    * - bias
      - 31.640
      - 6.610
      - 209.1
    * - dac8_core, planned, bias under the matrix
      - 74.800
-     - 130.015
-     - 9,725.1
+     - 133.685
+     - 9,999.6
 
-The plan takes a bus strip of 5 um between the array and the matrix and puts the bias under the matrix, against the 20,000 um2 of the core_area row. The bias beside the matrix would make the box 106.44 um wide and 13,135 um2. The matrix is wider than the array by the clock buffer's column, so the core is 3.62 um wider than the array. The earlier plan with a planned matrix of 77.80 um, which allowed a strip of supply straps, gave 10,115 um2. The built matrix joins its supplies over the buffer column and needs no strip.
+The plan takes a bus strip of 5 um between the array and the matrix and puts the bias under the matrix, against the 20,000 um2 of the core_area row. The bias beside the matrix would make the box 106.44 um wide and 13,526 um2. The retimer's second slave added 3.67 um to the matrix and 275 um2 to the core. The matrix is wider than the array by the clock buffer's column, so the core is 3.62 um wider than the array. The earlier plan with a planned matrix of 77.80 um, which allowed a strip of supply straps, gave 10,115 um2. The built matrix joins its supplies over the buffer column and needs no strip.
 
 Known limits
 ------------
@@ -588,7 +750,7 @@ Known limits
 - In the shifter bench a 10 fF load stands for the driver, and the channel bench has the real one. The clock is ideal with 100 ps edges in both, and the clock buffer's edges will move the delays.
 - The channel cells are checked in DRC with the retimer, shifter, driver and switch pair stacked, but signoff checks side-by-side abutment only for row cells, so no committed run puts two channels next to each other. Runs outside the repository put six switch pairs of both sizes side by side, and a shifter with the driver two channels wide, and both were clean. dac8_matrix, with all 19 channels side by side, is clean in DRC and LVS (Switch matrix note).
 - The supply rails inside a channel are joined only along the row (Layout above). dac8_matrix joins them over its buffer column, and the channel's own LVS and benches take the pieces of VDDD, VDDA and VSS as one net each.
-- The column is 45.6 um tall against an aim of about 30 um. The switch pair's 12 um of fingers stand in two-gate rows, and the 2 um pull-ups of the driver take 5.1 um. A row of three gates, or switch fingers turned by 90 degrees, would save some 4 um.
+- The column is 49.3 um tall against an aim of about 30 um. The switch pair's 12 um of fingers stand in two-gate rows, and the 2 um pull-ups of the driver take 5.1 um. A row of three gates, or switch fingers turned by 90 degrees, would save some 4 um.
 - The lower NMOS rows of the driver reach their ptaps through about 8 um of substrate. DRC has no rule against it.
 - Each switch gate is contacted at one end only, so the far ends of the dummies lie about 14 um of poly away.
 - The zout, static and channel benches take VB and VCAS from the extracted bias cell since commit c120b36. The channel figures above and the crossings were taken with the earlier stand-in bias, an ideal 4 uA into a unit in diode connection and a long PMOS diode for VCAS. A run at commit c120b36 with the bias cell (``signoff sim signoff/dac8.toml channel``) met every channel row, with the least cascode current at 0.976 and the largest SW rise at 20 mV, both at fast.

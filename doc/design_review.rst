@@ -15,7 +15,7 @@ the retimer and the level shifter with their shifter testbench, and the
 driver, the switch pair and the channel column for all five currents with the
 channel testbench, the bias cell, and the switch matrix with its clock
 buffer and its clock and matrix testbenches, all through sign-off DRC, LVS
-and extraction, with six planted faults. A test that belongs to a later part is
+and extraction, with eight planted faults. A test that belongs to a later part is
 named below as planned and is not built yet.
 
 Findings on the dac8 plan
@@ -99,10 +99,10 @@ Findings on the dac8 plan
        prints the width, height and area of the array, the matrix and the
        bias and the planned bounding box of dac8_core, with the bias where
        it adds least, and ``tests/test_floorplan.py`` holds its arithmetic
-       against hand values. At commit 3190228 it plans dac8_core at 74.80 x
-       130.02 um, 9,725 um2, with the bias under the matrix, from the built
+       against hand values. At commit 1ea1caa it plans dac8_core at 74.80 x
+       133.69 um, 10,000 um2, with the bias under the matrix, from the built
        dac8_array (71.18 x 72.80 um, taller than the planned 36 um because
-       the unit pitch is 3.59 um in y), dac8_matrix (74.80 x 45.605 um) and
+       the unit pitch is 3.59 um in y), dac8_matrix (74.80 x 49.275 um) and
        bias (31.64 x 6.61 um). The area_um2 of the first drawn dac8_core is
        not built yet.
    * - R5
@@ -203,6 +203,23 @@ Findings on the dac8 plan
      - The channel bench in ``make signoff`` at commit 948d3bd, tt, slow and
        fast, both directions, unary and B0 channels. The least cascode
        current is 0.976 of I_channel, at the fast corner.
+   * - R12
+     - The two directions of a channel took different times: the gate
+       crossing of a step to OUTP came 167, 258 and 105 ps after that of a
+       step to OUTN at tt, slow and fast (B0: 191, 293, 122 ps), a second
+       harmonic of -56.6 dB at tt and -52.8 dB at slow at 6.64 MHz.
+     - Major
+     - The slave latch's QB led Q by one inverter (70 ps on the schematic),
+       and the driver's P half carried more wire than its N half (95 ps
+       more on the extracted cells). The retimer now has two slaves, each
+       giving one output one inverter from its storage node, and the driver
+       is redrawn with equal wire on both halves (Channel, Direction
+       difference).
+     - The channel bench's delay_dir_ps, held at 60 ps or less at tt, slow
+       and fast by the row channel_delay_dir, and the planted fault slow_qb,
+       which puts one inverter back on QB and is caught by that row. The
+       stage deck on the extracted cells at commit 1ea1caa gives 11, 23 and
+       6 ps at tt, slow and fast.
 
 Cases on Release 0.2
 --------------------

@@ -13,8 +13,8 @@ Layouts are drawn by laygo2 on the kit's own PCells (through `klayout -zz`) and 
 | unit_cell | cascode PMOS unit with its ntap strip, clean in DRC and LVS, zout testbench at three corners |
 | unit map and switching order (`pocketarray/sequence.py`) | 18 x 18 site map with split, mirrored quads and a searched Q2 random-walk order, committed as `designs/dac8_map.txt`; gradient study in `doc/sequence_study.rst` |
 | dac8_array | 18 x 18 units with dummy ring, NWell tie ring and ptap ring, Metal3 row tracks and Metal4 source buses, clean in DRC and LVS, gradient bench, static bench (INL and DNL with mismatch at three corners), own layout check (`make check-layout`) |
-| latch, retimer, level_shifter | first two stages of a channel at the 3.74 um channel pitch, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
-| driver, switch_pair, channel_unary, channel_b3 to channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column for each of the five currents, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay) at three corners |
+| latch, retimer, level_shifter | first two stages of a channel at the 3.74 um channel pitch, the retimer a master and two slaves so that Q and QB change together, clean in DRC and LVS, shifter testbench (delay, levels and the largest sg13_lv terminal voltage at three corners) |
+| driver, switch_pair, channel_unary, channel_b3 to channel_b0 | switch driver with non-symmetric crossover, PMOS switch pair scaled with the channel current, and the whole channel column for each of the five currents, clean in DRC and LVS; zout testbench at the real switch node and channel testbench (gate crossing, switch-node rise, cascode current, delay, and the difference between the two directions) at three corners; a design deck prints the delay of each stage in both directions on the schematic or the extracted cells (`make design-channel_stages NETLISTS=build/extracted CORNER=slow`) |
 | bias | IREF mirror, four reference unit cells for VB, a PMOS diode for VCAS and MIM capacitors over the devices, clean in DRC and LVS, operating-point deck at any corner (`make design-bias_op CORNER=slow`); the zout, static and channel testbenches take their bias from it |
 | clock_buffer, dac8_matrix | the 19 channels in the order of the array's source buses with one clock buffer column that drives CK and CKB along the row, clean in DRC and LVS; clock testbench (CK to CKB skew, edges) and matrix testbench (delay of every channel, both directions, and the spur that their spread puts beside the tone) at three corners |
 | everything else of dac8 | not built yet, see `signoff/pending` |
@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` from `pyproject.toml` on first use. The machine must provide Python 3.11, KLayout, ngspice 45, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
-`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and prints each term of the predicted sigma. After it, `make decks` rewrites `benches/unit_mc.sp`, the Monte Carlo bench that takes its bias from that section. `make design-unit_terms` prints the measured sigma of 200 unit cells with each of the kit's mismatch constants drawn alone. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core.
+`make map` regenerates the committed unit map from `pocketarray/sequence.py`. `make sizing` redoes the unit-cell sizing and rewrites the generated part of `designs/dac8.toml`, and prints each term of the predicted sigma. After it, `make decks` rewrites `benches/unit_mc.sp`, the Monte Carlo bench that takes its bias from that section. `make design-unit_terms` prints the measured sigma of 200 unit cells with each of the kit's mismatch constants drawn alone. `make design-zout_hand` prints the operating point of the unit cell and the hand estimate of its output impedance. `make floorplan` prints the size of the array, the matrix and the bias and the planned bounding box of dac8_core. `make design-channel_stages CORNER=tt` prints the delay of each stage of the unary and B0 channels in both directions on the schematics; after `signoff extract signoff/dac8.toml channel_unary channel_b0 unit_cell bias`, adding `NETLISTS=build/extracted` runs it on the extracted cells. Each design deck runs in build/design/DECK/CORNER, so corners can run side by side.
 
 ## Sign-off
 
