@@ -23,7 +23,6 @@ WELL_TO_TIE = 240  # NW.f
 TIE_EDGE = 185  # every column cell keeps its substrate ties this far inside its bottom edge
 TOP_CLEAR = 15  # Metal3 landing of QB's exit below the top edge
 LINK_EXTRA = 215  # Metal4 of the VDDD link below its via, for the least area in the retimer alone
-VSS_RISER_X = 1400  # the VSS link's Metal4 column between the MB and CLK straps
 EDGE_METAL = 105  # half the Metal2 to Metal4 space, at the side edges
 
 
@@ -82,12 +81,20 @@ def generate(section, templates, name=NAME, pitch=None):
     def mirror(y):
         return base - y
 
-    # Slave B's CLKB strap lands at the right end of its CLK pad, and QB rises to the right of it.
+    # The two clock straps up to slave B run 6 um side by side, so they are kept as far apart as its
+    # pads allow: CLK at the left end of its pad, as near Q's wire as the landing can come, and CLKB
+    # at the right end of its pad. QB rises to the right of CLKB.
+    strap, link = wire_columns(layout)
+    clk_strap = left + WIRE_HALF + METAL2_SPACE + LANDING_HALF
     clkb_strap = layout["clock_pads"]["CLK"][1] - LANDING_HALF - TOP_CLEAR
+    if clk_strap + LANDING_HALF > layout["clock_pads"]["CLKB"][1]:
+        raise RetimerError(f"slave B's CLK strap at x {clk_strap} nm misses its pad")
     riser = pitch - EDGE_METAL - LANDING_HALF
     riser -= riser % 10
     if riser - clkb_strap < 2 * LANDING_HALF + METAL2_SPACE:
         raise RetimerError(f"QB's riser at x {riser} nm comes too near slave B's CLKB strap at {clkb_strap} nm")
+    if strap - qb < 2 * WIRE_HALF + METAL2_SPACE:
+        raise RetimerError(f"the VSS riser at x {strap} nm comes too near the MB strap at {qb} nm")
     drop = (centre + outer) // 2
 
     # MASTER AND SLAVES
@@ -123,22 +130,23 @@ def generate(section, templates, name=NAME, pitch=None):
                       layer=pin("Metal4"), netname="VDDD", name="VDDD_link"))
 
     # The shifter's VSS rail faces slave B's VDDD rail, so it is reached on Metal4 from the middle VSS
-    # rail: up a free column between the MB and CLK straps, and over to the shifter's column at the top.
+    # rail: up the column of the Metal2 VSS strap, clear of the clock straps, and over to the shifter's
+    # column at the top. The strap's own via to the rail lies too near for a second one, so the riser
+    # lands on the strap.
     middle = base
-    for level in (1, 2, 3):
-        via(design, level, VSS_RISER_X, middle, below=None, above=None)
+    for level in (2, 3):
+        via(design, level, strap, middle, below=None, above=None)
     for metal in ("Metal2", "Metal3"):
-        rect(design, metal, VSS_RISER_X - LANDING_HALF, middle - STACK_LENGTH // 2, VSS_RISER_X + LANDING_HALF,
+        rect(design, metal, strap - LANDING_HALF, middle - STACK_LENGTH // 2, strap + LANDING_HALF,
              middle + STACK_LENGTH // 2)
     turn = top - WIRE_HALF - TOP_CLEAR - WIRE_HALF
-    rect(design, "Metal4", VSS_RISER_X - WIRE_HALF, middle - LANDING_HALF, VSS_RISER_X + WIRE_HALF, turn + WIRE_HALF)
-    rect(design, "Metal4", VSS_RISER_X - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, turn + WIRE_HALF)
+    rect(design, "Metal4", strap - WIRE_HALF, middle - LANDING_HALF, strap + WIRE_HALF, turn + WIRE_HALF)
+    rect(design, "Metal4", strap - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, turn + WIRE_HALF)
     rect(design, "Metal4", centre - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, top)
     design.append(Pin(xy=np.array([[centre - WIRE_HALF, turn - WIRE_HALF], [centre + WIRE_HALF, top]]),
                       layer=pin("Metal4"), netname="VSS", name="VSS_link"))
 
     # The master's VSS rail meets the middle one on a Metal2 strap between the QB and Q wires.
-    strap, link = wire_columns(layout)
     for y in (tap_middle, mirror(tap_middle)):
         via(design, 1, strap, y, below=None, above=None)
     rect(design, "Metal2", strap - WIRE_HALF, tap_middle - LANDING_HALF, strap + WIRE_HALF,
@@ -167,7 +175,7 @@ def generate(section, templates, name=NAME, pitch=None):
     # Slave B's clock contacts lie a latch height above the lines, so each reaches its line on
     # Metal4: its CLKB pad takes CLK and its CLK pad takes CLKB.
     pad_y = base + clock
-    for x, line_y in ((gates["clkb"], lines["CLK"]), (clkb_strap, lines["CLKB"])):
+    for x, line_y in ((clk_strap, lines["CLK"]), (clkb_strap, lines["CLKB"])):
         via(design, 1, x, pad_y, below=None, above=None)
         via(design, 2, x, pad_y, below=None, above=None)
         via(design, 3, x, pad_y, below=None, above=None)
