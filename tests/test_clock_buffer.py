@@ -18,9 +18,9 @@ from layout_helpers import pins, region, section_with
 ROOT = Path(__file__).resolve().parent.parent
 SECTION = {"l_um": 0.13, "w_input_n_um": 0.55, "w_input_p_um": 1.5, "w_split_n_um": 0.55, "w_split_p_um": 1.25,
            "w_pass_n_um": 0.55, "w_pass_p_um": 1.0, "w_pre_n_um": 1.0, "w_pre_p_um": 3.0,
-           "w_driver_n_um": 2.85, "w_driver_p_um": 8.5}
+           "w_driver_n_um": 4.0, "w_driver_p_um": 10.375}
 PITCH = 3740
-HEIGHT = 15815
+HEIGHT = 16690
 
 # RAILS, CLOCK LINES AND WELLS OF THE BUILT CHANNEL, IN ITS COORDINATES
 CHANNEL = [("VSS", "Metal1", 185, 485), ("CLK", "Metal3", 2640, 2930), ("VDDD", "Metal1", 3070, 3370),
@@ -57,21 +57,24 @@ def plan(channel_build, section=SECTION):
 
 # PLAN
 def test_rows_by_hand(channel_build):
-    # The CK driver pmos stops 330 under the lower VDDD rail's tie and is 1.7 um tall, with its well
-    # 310 below and 240 clear of the VSS tap. The CKB driver mirrors it. The pre-driver row stops
-    # under the upper tie, the front-end pmos start 330 above it, and the nmos rows come 620 past
-    # the well's top at the least, higher where their pads meet the pmos rows' pads.
+    # The CK driver pmos stops 330 under the lower VDDD rail's tie and starts 180 over the VSS rail,
+    # 2.075 um tall, with its gate pad lifted 350 to clear the rail. The CKB driver mirrors it. The
+    # pre-driver row stops under the upper tie, the front-end pmos start 330 above it, and the nmos
+    # rows come 620 past the well's top at the least, higher where their pads meet the pmos rows'
+    # pads. The middle VSS rail carries the tap, 330 from the nmos on both sides.
     p = plan(channel_build)
-    assert (p["driver_a_p"].bottom, p["driver_a_p"].top) == (1040, 2740)
-    assert (p["driver_b_p"].bottom, p["driver_b_p"].top) == (3700, 5400)
+    assert (p["driver_a_p"].bottom, p["driver_a_p"].top, p["driver_a_p"].lift) == (665, 2740, 350)
+    assert (p["driver_b_p"].bottom, p["driver_b_p"].top) == (3700, 5775)
     assert (p["pre_p"].bottom, p["pre_p"].top) == (7680, 9180)
     assert (p["split_p"].bottom, p["split_p"].top, p["pass_p"].top) == (10140, 11390, 11140)
     assert p["ties"]["upper"] == (9510, 9810)
-    # the neighbour's VDDD well beside the upper well fills the inset
-    assert p["wells"] == [(0, 730, PITCH, 5710), (250, 5710, PITCH, 11700), (0, 8130, 250, 10050)]
+    # the lower well keeps 55 from the left edge within 240 of the neighbour's VSS rails, and the
+    # neighbour's VDDD well beside the upper well fills the inset
+    assert p["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11700), (55, 355, PITCH, 725),
+                          (55, 5715, PITCH, 6085), (0, 8130, 250, 10050)]
     assert (p["pre_n"].bottom, p["front_n"].bottom, p["pre_n"].top) == (12380, 12830, 13380)
-    assert p["vss_rail"] == (13560, 13860)
-    assert (p["driver_n"].bottom, p["driver_n"].top) == (14040, 15465)
+    assert p["vss_rail"] == p["ties"]["middle"] == (13710, 14010)
+    assert (p["driver_n"].bottom, p["driver_n"].top) == (14340, 16340)
     assert p["height"] == HEIGHT
     assert clock_buffer.size(SECTION, build=channel_build) == (PITCH, HEIGHT)
 
@@ -79,7 +82,7 @@ def test_rows_by_hand(channel_build):
 def test_fingers_from_the_sizes():
     sizes = clock_buffer.device_sizes(SECTION)
     assert sizes["length"] == 130
-    assert sizes["fingers"]["driver_p"] == 1700 and sizes["fingers"]["driver_n"] == 1425
+    assert sizes["fingers"]["driver_p"] == 2075 and sizes["fingers"]["driver_n"] == 2000
     assert sizes["fingers"]["pre_p"] == sizes["fingers"]["input_p"] == 1500
     assert sizes["fingers"]["input_n"] == sizes["fingers"]["split_n"] == sizes["fingers"]["pass_n"] == 550
 
@@ -99,10 +102,10 @@ def test_drivers_mirror_each_other(channel_build):
 # Each size is planned at the last value the generator takes and refused one step past it. The
 # input pmos shares its strip with the pre-driver pmos and moves with it.
 @pytest.mark.parametrize("changes, past, words", [
-    ({"w_driver_p_um": 8.525}, {"w_driver_p_um": 8.55}, "do not fit between the VSS rail and the VDDD rail"),
-    ({"w_pre_p_um": 5.48, "w_input_p_um": 2.74}, {"w_pre_p_um": 5.49, "w_input_p_um": 2.745},
+    ({"w_driver_p_um": 10.375}, {"w_driver_p_um": 10.4}, "do not fit between the VSS rail and the VDDD rail"),
+    ({"w_pre_p_um": 4.73, "w_input_p_um": 2.365}, {"w_pre_p_um": 4.74, "w_input_p_um": 2.37},
      "reach down to the gate pad of the CKB driver"),
-    ({"w_driver_n_um": 9.27}, {"w_driver_n_um": 9.28}, "where the channel's VDDA rail runs"),
+    ({"w_driver_n_um": 8.67}, {"w_driver_n_um": 8.68}, "where the channel's VDDA rail runs"),
 ])
 def test_size_limits(channel_build, changes, past, words):
     plan(channel_build, dict(SECTION, **changes))
@@ -112,7 +115,7 @@ def test_size_limits(channel_build, changes, past, words):
 
 # REFUSALS
 @pytest.mark.parametrize("key, value, error, words", [
-    ("w_driver_p_um", 8.51, DesignError, "does not split into 5 fingers"),
+    ("w_driver_p_um", 10.38, DesignError, "does not split into 5 fingers"),
     ("w_input_p_um", 1.4, clock_buffer.ClockBufferError, "share a strip"),
     ("w_pass_n_um", 0.6, clock_buffer.ClockBufferError, "share a strip"),
     ("l_um", 0.15, clock_buffer.ClockBufferError, "least length of 130 nm"),
@@ -135,6 +138,9 @@ def test_channel_that_is_missing_or_misshapen_is_refused(tmp_path):
     write_channel(tmp_path / "one_vddd", [rail for rail in CHANNEL if rail[0] != "VDDD" or rail[2] == 3070])
     with pytest.raises(clock_buffer.ClockBufferError, match="two VDDD rails"):
         clock_buffer.frame(tmp_path / "one_vddd")
+    write_channel(tmp_path / "one_vss", [rail for rail in CHANNEL if rail[0] != "VSS" or rail[2] == 185])
+    with pytest.raises(clock_buffer.ClockBufferError, match="second VSS rail"):
+        clock_buffer.frame(tmp_path / "one_vss")
     swapped = [("CLK", "Metal3", 3510, 3800) if rail[0] == "CLKB" else ("CLKB", "Metal3", 2640, 2930)
                if rail[0] == "CLK" else rail for rail in CHANNEL]
     write_channel(tmp_path / "swapped", swapped)
@@ -201,7 +207,7 @@ def test_side_edges_keep_half_the_spacing(built):
     # Rails, the clock lines and the driver pmos well run to the edges; everything else keeps half a
     # space, and the well above the driver pmos keeps its inset from the left edge.
     layout, cell = built
-    rails = [(185, 485), (3070, 3370), (9510, 9810), (13560, 13860)]
+    rails = [(185, 485), (3070, 3370), (9510, 9810), (13710, 14010)]
     lines = [(2640, 2930), (3510, 3800)]
     through = kdb.Region([kdb.Box(0, bottom, PITCH, top) for bottom, top in rails + lines])
     half = {"Activ": 105, "GatPoly": 90, "Cont": 90, "Metal2": 105, "Metal3": 105, "Metal4": 105, "Metal1": 90}
@@ -235,8 +241,8 @@ def test_schematic_devices(tmp_path):
     models = Counter(words[5] for words in lines)
     assert models == {"sg13_lv_nmos": 7, "sg13_lv_pmos": 7}
     by_name = {words[0]: words for words in lines}
-    assert by_name["XMdrv_a_p"][1:5] == ["CK", "A2", "VDDD", "VDDD"] and "w=8.5u" in by_name["XMdrv_a_p"]
-    assert by_name["XMdrv_b_n"][1:5] == ["CKB", "B2", "VSS", "VSS"] and "w=2.85u" in by_name["XMdrv_b_n"]
+    assert by_name["XMdrv_a_p"][1:5] == ["CK", "A2", "VDDD", "VDDD"] and "w=10.375u" in by_name["XMdrv_a_p"]
+    assert by_name["XMdrv_b_n"][1:5] == ["CKB", "B2", "VSS", "VSS"] and "w=4u" in by_name["XMdrv_b_n"]
     assert by_name["XMpass_n"][1:5] == ["B1", "VDDD", "IN_N", "VSS"]
     assert by_name["XMpass_p"][1:5] == ["B1", "VSS", "IN_N", "VDDD"]
     assert all("l=0.13u" in words for words in lines)
@@ -263,4 +269,5 @@ def test_channel_without_a_vdda_well_is_refused_and_one_without_a_vddd_well_gets
     with pytest.raises(clock_buffer.ClockBufferError, match="no well above its upper VDDD rail"):
         plan(tmp_path / "no_vdda_well")
     write_channel(tmp_path / "no_vddd_well", wells=[WELLS[0], WELLS[2]])
-    assert plan(tmp_path / "no_vddd_well")["wells"] == [(0, 730, PITCH, 5710), (250, 5710, PITCH, 11700)]
+    assert plan(tmp_path / "no_vddd_well")["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11700),
+                                                         (55, 355, PITCH, 725), (55, 5715, PITCH, 6085)]

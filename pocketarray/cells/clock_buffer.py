@@ -41,7 +41,6 @@ SHARED = 300  # two fingers that share a diffusion overlap by this much
 STRIP = 150  # active edge to the centre of a source or drain strip
 STRIP_HALF = 80
 PMOS_SELECT = 300  # pSD past the lv pmos active along the gate
-PMOS_SELECT_X = 180  # and across it
 
 # RULES (nm)
 METAL_SPACE = 180  # M1.b
@@ -51,6 +50,7 @@ GATE_TO_ACTIVE = 70  # Gat.d
 WELL_REACH = 310  # NW.c and NW.d
 TAP_REACH = 240  # NW.e and NW.f
 SELECT_TO_TIE = 30  # pSD.d1
+GATE_SELECT = 300  # pSD of a tap to an nmos gate (pSD.j)
 ACTIVE_SPACE = 210  # Act.b
 CONTACT = 160
 
@@ -58,6 +58,8 @@ CONTACT = 160
 EDGE_POLY = 90
 EDGE_ACTIVE = 105
 TAP_EDGE = 185  # tap actives keep the retimer's distance from the side edges
+WELL_TO_TIE = 240  # NW.f
+TIE_INSET = WELL_TO_TIE - TAP_EDGE  # well from the left edge beside the neighbour's ties
 
 # NEIGHBOUR ON THE LEFT
 # The B0 channel's edge carries its substrate taps beside the VSS rails, slave B's VDDD well up to
@@ -160,7 +162,9 @@ def frame(build=BUILD, name="channel_unary"):
     from ..tech.sg13g2.layers import NUMBERS
     wells = kdb.Region(cell.begin_shapes_rec(layout.layer(NUMBERS["NWell"], 0))).merged()
     edge_wells = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in wells.each()) if box.right == pitch)
-    result = {"pitch": pitch, "vss": vss[0], "vddd": vddd[0], "vddd_upper": vddd[1], "vdda": vdda[0][0],
+    if len(vss) < 2:
+        raise ClockBufferError(f"{name} needs a second VSS rail on Metal1 above its clock lines")
+    result = {"pitch": pitch, "vss": vss[0], "vss_middle": vss[1], "vddd": vddd[0], "vddd_upper": vddd[1], "vdda": vdda[0][0],
               "clk": line("CLK"), "clkb": line("CLKB"), "wells": edge_wells}
     if not result["vss"][1] < result["clk"][0] < result["vddd"][0] < result["vddd"][1] < result["clkb"][0]:
         raise ClockBufferError(f"{name} does not stack VSS, CLK, VDDD and CLKB upwards as the buffer expects")
@@ -181,6 +185,7 @@ class Chain:
     rail_below: bool
     name: str = ""
     contacts: list = field(default_factory=list)  # (net, first finger, last finger, style, x)
+    lift: int = 0  # end pads moved this far from the bar towards the rail, beside the row
 
     @property
     def bottom(self):
@@ -225,7 +230,7 @@ def pad_centre(chain, contact):
     edge, away = chain.far
     if style == "inner":
         return x, edge + away * INNER_DEPTH
-    return end_pad_x(chain, style), edge + away * (BAR[0] + BAR[1]) // 2
+    return end_pad_x(chain, style), edge + away * ((BAR[0] + BAR[1]) // 2 - chain.lift)
 
 
 def pad_floor(chains, x0, x1):
@@ -256,14 +261,19 @@ def plan(section, frame_):
     # DRIVER PMOS ON BOTH SIDES OF THE LOWER VDDD RAIL
     # Five fingers a row with the gate pad at the row end: CK's row below the rail and CKB's above,
     # so that their drains reach the clock lines straight up and down.
+    # The lower VSS rail carries no substrate tap, so the CK row comes down to a Metal1 space from it
+    # and its well reaches under the rail.
     pad_room = GATE_TO_ACTIVE + PAD + EDGE_POLY
     top_a = vddd[0] - PMOS_SELECT - SELECT_TO_TIE
-    least = vss[1] + TAP_REACH + WELL_REACH
+    least = vss[1] + METAL_SPACE
     if top_a - finger["driver_p"] < least:
         raise ClockBufferError(f"driver pmos fingers of {finger['driver_p']} nm do not fit between the VSS "
                                f"rail and the VDDD rail; the most is {top_a - least} nm")
     p["driver_a_p"] = Chain("p", ["driver_p"] * 5, ["CK", "VDDD"] * 3, ["A2"] * 5, pad_room, top_a,
                             finger["driver_p"], False, "driver_a_p", [("A2", 0, 4, "left", None)])
+    # Its gate pad rises beside the row, clear of the VSS rail.
+    _, pad_y = pad_centre(p["driver_a_p"], p["driver_a_p"].contacts[0])
+    p["driver_a_p"].lift = max(0, vss[1] + METAL_SPACE + END_PAD[1] // 2 - pad_y)
     p["driver_b_p"] = Chain("p", ["driver_p"] * 5, ["VDDD", "CKB"] * 3, ["B2"] * 5,
                             pitch - pad_room - length_of(5), vddd[1] + PMOS_SELECT + SELECT_TO_TIE,
                             finger["driver_p"], True, "driver_b_p", [("B2", 0, 4, "right", None)])
@@ -318,12 +328,12 @@ def plan(section, frame_):
     front.edge = pre_n.edge = top + WIRING_LEVEL
     p["front_n"], p["pre_n"] = front, pre_n
 
-    # MIDDLE VSS RAIL, DRIVER NMOS ABOVE IT
-    # The rail carries no substrate tap: the taps under the lower VSS rail lie within the 20 um of
-    # LU.b, and a tap here would cost 600 nm of height that the cell does not have.
-    p["vss_rail"] = (front.edge + METAL_SPACE, front.edge + METAL_SPACE + RAIL)
+    # MIDDLE VSS RAIL AND ITS TAP, DRIVER NMOS ABOVE IT
+    # The buffer's substrate ties are all here, within the 20 um of LU.b from every nmos.
+    p["vss_rail"] = (front.edge + SELECT_TO_TIE + GATE_SELECT, front.edge + SELECT_TO_TIE + GATE_SELECT + TAP)
+    p["ties"]["middle"] = p["vss_rail"]
     drivers = Chain("n", ["driver_n"] * 4, ["VSS", "CK", "VSS", "CKB", "VSS"], ["A2", "A2", "B2", "B2"],
-                    DRIVER_X, p["vss_rail"][1] + METAL_SPACE, finger["driver_n"], True, "driver_n",
+                    DRIVER_X, p["vss_rail"][1] + SELECT_TO_TIE + GATE_SELECT, finger["driver_n"], True, "driver_n",
                     [("A2", 0, 1, "left", None), ("B2", 2, 3, "right", None)])
     neighbour_well = min((bottom for bottom, _ in frame_["wells"] if bottom > upper[1]), default=None)
     if neighbour_well is None:
@@ -336,7 +346,15 @@ def plan(section, frame_):
     if p["height"] > ceiling:
         raise ClockBufferError(f"driver nmos fingers of {finger['driver_n']} nm reach past {ceiling} nm, "
                                f"where the channel's VDDA rail runs")
-    p["wells"] = [(0, lower_well[0], pitch, lower_well[1]), (WELL_INSET, upper_well[0], pitch, upper_well[1])]
+    # Beside the neighbour's ties, TAP_EDGE inside its edge next to its VSS rails, the lower well keeps
+    # TIE_INSET from the left edge.
+    low, high = vss[1] + WELL_TO_TIE, frame_["vss_middle"][0] - WELL_TO_TIE
+    p["wells"] = [(0, max(lower_well[0], low), pitch, min(lower_well[1], high)),
+                  (WELL_INSET, upper_well[0], pitch, upper_well[1])]
+    if lower_well[0] < low:
+        p["wells"].append((TIE_INSET, lower_well[0], pitch, low))
+    if lower_well[1] > high:
+        p["wells"].append((TIE_INSET, high, pitch, lower_well[1]))
     # Where the neighbour's VDDD well meets the left edge beside the upper well, the inset is filled,
     # which would otherwise leave a notch under NW.b.
     for bottom, top in frame_["wells"]:
@@ -590,6 +608,7 @@ def generate(section, templates, name=NAME, pitch=None, build=BUILD):
                 metal = INNER_PAD
             else:
                 wire(design, "GatPoly", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+                wire(design, "GatPoly", x - PAD // 2, bar[0], x + PAD // 2, y)
                 metal = END_PAD
             rect(design, "Cont", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
             rect(design, "Metal1", x - metal[0] // 2, y - metal[1] // 2, x + metal[0] // 2, y + metal[1] // 2)
@@ -602,18 +621,15 @@ def generate(section, templates, name=NAME, pitch=None, build=BUILD):
             rect(design, "Metal1", 0, bottom, pitch, top)
     add_pin(design, "VSS", "Metal1", 0, frame_vss[0], pitch, frame_vss[1])
     add_pin(design, "VDDD", "Metal1", 0, lower[0], pitch, lower[1])
-    tap_strip.draw(design, "ptap", TAP_EDGE, frame_vss[0], pitch - TAP_EDGE, frame_vss[1])
+    tie = p["ties"]["middle"]
+    tap_strip.draw(design, "ptap", OXIDE_INSET, tie[0], pitch - TAP_EDGE, tie[1])
     tap_strip.draw(design, "ntap", TAP_REACH, lower[0], pitch - TAP_REACH, lower[1])
     tie = p["ties"]["upper"]
     tap_strip.draw(design, "ntap", WELL_INSET + TAP_REACH, tie[0], pitch - TAP_REACH, tie[1])
     for x0, y0, x1, y1 in p["wells"]:
         rect(design, "NWell", x0, y0, x1, y1)
 
-    # pSD between the lower tap and the CK driver, and between the two upper pmos, closed up
-    # so that no gap under pSD.b remains.
-    driver = p["driver_a_p"]
-    rect(design, "pSD", driver.x0 - PMOS_SELECT_X, frame_vss[1], driver.right + PMOS_SELECT_X,
-         driver.bottom - PMOS_SELECT)
+    # pSD between the two upper pmos, closed up so that no gap under pSD.b remains
     split, passing = p["split_p"], p["pass_p"]
     rect(design, "pSD", split.right, split.bottom - PMOS_SELECT, passing.x0,
          min(split.top, passing.top) + PMOS_SELECT)
