@@ -16,11 +16,11 @@ from pocketarray.tech.sg13g2.layers import NUMBERS
 from layout_helpers import pins, region, section_with
 
 ROOT = Path(__file__).resolve().parent.parent
-SECTION = {"l_um": 0.13, "w_input_n_um": 0.55, "w_input_p_um": 1.5, "w_split_n_um": 0.55, "w_split_p_um": 1.25,
-           "w_pass_n_um": 0.55, "w_pass_p_um": 1.0, "w_pre_n_um": 1.0, "w_pre_p_um": 3.0,
+SECTION = {"l_um": 0.13, "w_input_n_um": 0.55, "w_input_p_um": 1.5, "w_split_n_um": 0.55, "w_split_p_um": 1.4,
+           "w_pass_n_um": 0.55, "w_pass_p_um": 1.1, "w_pre_n_um": 1.0, "w_pre_p_um": 3.0,
            "w_driver_n_um": 4.0, "w_driver_p_um": 10.375}
 PITCH = 3740
-HEIGHT = 16690
+HEIGHT = 16790
 
 # RAILS, CLOCK LINES AND WELLS OF THE BUILT CHANNEL, IN ITS COORDINATES
 CHANNEL = [("VSS", "Metal1", 185, 485), ("CLK", "Metal3", 2640, 2930), ("VDDD", "Metal1", 3070, 3370),
@@ -66,15 +66,15 @@ def test_rows_by_hand(channel_build):
     assert (p["driver_a_p"].bottom, p["driver_a_p"].top, p["driver_a_p"].lift) == (665, 2740, 350)
     assert (p["driver_b_p"].bottom, p["driver_b_p"].top) == (3700, 5775)
     assert (p["pre_p"].bottom, p["pre_p"].top) == (7680, 9180)
-    assert (p["split_p"].bottom, p["split_p"].top, p["pass_p"].top) == (10140, 11390, 11140)
+    assert (p["split_p"].bottom, p["split_p"].top, p["pass_p"].top) == (10140, 11540, 11240)
     assert p["ties"]["upper"] == (9510, 9810)
     # the lower well keeps 55 from the left edge within 240 of the neighbour's VSS rails, and the
     # neighbour's VDDD well beside the upper well fills the inset
-    assert p["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11700), (55, 355, PITCH, 725),
+    assert p["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11850), (55, 355, PITCH, 725),
                           (55, 5715, PITCH, 6085), (0, 8130, 250, 10050)]
-    assert (p["pre_n"].bottom, p["front_n"].bottom, p["pre_n"].top) == (12380, 12830, 13380)
-    assert p["vss_rail"] == p["ties"]["middle"] == (13710, 14010)
-    assert (p["driver_n"].bottom, p["driver_n"].top) == (14340, 16340)
+    assert (p["pre_n"].bottom, p["front_n"].bottom, p["pre_n"].top) == (12480, 12930, 13480)
+    assert p["vss_rail"] == p["ties"]["middle"] == (13810, 14110)
+    assert (p["driver_n"].bottom, p["driver_n"].top) == (14440, 16440)
     assert p["height"] == HEIGHT
     assert clock_buffer.size(SECTION, build=channel_build) == (PITCH, HEIGHT)
 
@@ -105,7 +105,7 @@ def test_drivers_mirror_each_other(channel_build):
     ({"w_driver_p_um": 10.375}, {"w_driver_p_um": 10.4}, "do not fit between the VSS rail and the VDDD rail"),
     ({"w_pre_p_um": 4.73, "w_input_p_um": 2.365}, {"w_pre_p_um": 4.74, "w_input_p_um": 2.37},
      "reach down to the gate pad of the CKB driver"),
-    ({"w_driver_n_um": 8.67}, {"w_driver_n_um": 8.68}, "where the channel's VDDA rail runs"),
+    ({"w_driver_n_um": 8.47}, {"w_driver_n_um": 8.48}, "where the channel's VDDA rail runs"),
 ])
 def test_size_limits(channel_build, changes, past, words):
     plan(channel_build, dict(SECTION, **changes))
@@ -207,7 +207,7 @@ def test_side_edges_keep_half_the_spacing(built):
     # Rails, the clock lines and the driver pmos well run to the edges; everything else keeps half a
     # space, and the well above the driver pmos keeps its inset from the left edge.
     layout, cell = built
-    rails = [(185, 485), (3070, 3370), (9510, 9810), (13710, 14010)]
+    rails = [(185, 485), (3070, 3370), (9510, 9810), (13810, 14110)]
     lines = [(2640, 2930), (3510, 3800)]
     through = kdb.Region([kdb.Box(0, bottom, PITCH, top) for bottom, top in rails + lines])
     half = {"Activ": 105, "GatPoly": 90, "Cont": 90, "Metal2": 105, "Metal3": 105, "Metal4": 105, "Metal1": 90}
@@ -269,5 +269,5 @@ def test_channel_without_a_vdda_well_is_refused_and_one_without_a_vddd_well_gets
     with pytest.raises(clock_buffer.ClockBufferError, match="no well above its upper VDDD rail"):
         plan(tmp_path / "no_vdda_well")
     write_channel(tmp_path / "no_vddd_well", wells=[WELLS[0], WELLS[2]])
-    assert plan(tmp_path / "no_vddd_well")["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11700),
+    assert plan(tmp_path / "no_vddd_well")["wells"] == [(0, 725, PITCH, 5715), (250, 6085, PITCH, 11850),
                                                          (55, 355, PITCH, 725), (55, 5715, PITCH, 6085)]
