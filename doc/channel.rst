@@ -265,7 +265,9 @@ Rows of our own in ``signoff/dac8.toml`` hold the results at tt, slow and fast: 
      - 5e-8
      - 1.367
 
-The tightest margin is the rising delay at the slow corner, 0.28 ns under the limit. The largest lv terminal voltage is 1.367 V at the fast corner, where VDDD is 1.32 V. It lies between source and drain of the master's QB inverter NMOS at the first rising CLK edge, when QB overshoots VDDD by 47 mV. Every corner's figure is VDDD plus such an overshoot, which is what a hand reading of the circuit expects, since the rails alone put VDDD across the devices that are on.
+With the retimer of two slaves (``make signoff`` at commit 1904598) the delays are 0.888 / 0.349, 1.615 / 0.698 and 0.570 / 0.207 ns (rise / fall) at tt, slow and fast, shorter than above because each output now comes one inverter after its storage node, and lv_vmax_v is 1.268, 1.155 and 1.373 V. The levels did not move.
+
+The tightest margin in the table is the rising delay at the slow corner, 0.28 ns under the limit, and 0.38 ns with two slaves. The largest lv terminal voltage is 1.367 V at the fast corner, where VDDD is 1.32 V. It lies between source and drain of the master's QB inverter NMOS at the first rising CLK edge, when QB overshoots VDDD by 47 mV. Every corner's figure is VDDD plus such an overshoot, which is what a hand reading of the circuit expects, since the rails alone put VDDD across the devices that are on.
 
 The post script is compared with a second measurement in ``tests/test_lv_terminals.py``. On one sg13_lv device under a subcircuit with a ramped drain, it finds the same peak drain-to-gate voltage as ngspice's own max measure on the same run, within 0.1 mV.
 
@@ -280,7 +282,7 @@ For each channel and direction the deck prints the voltage at which GP and GN cr
 
 The B0 cascode current is 4 uA. With ngspice's default tolerances its least value over an edge moved by several percent from one set of options to the next, 0.91 at one setting and 0.97 at another on the same schematic, so the deck sets reltol = 1e-5, abstol = 1e-14 and chgtol = 1e-17, where it settles.
 
-.. list-table:: Sign-off run at commit 948d3bd (``make signoff``), unary channel
+.. list-table:: Sign-off run at commit 1904598 (``make signoff``), unary channel
    :header-rows: 1
 
    * - corner
@@ -289,24 +291,28 @@ The B0 cascode current is 4 uA. With ngspice's default tolerances its least valu
      - SW rise (mV), up / down
      - least current, up / down
      - delay (ns), up / down
+     - direction difference (ps)
    * - tt
-     - 1.580
-     - 0.062 / 0.054
-     - 13.6 / 12.6
-     - 0.985 / 0.984
-     - 2.18 / 2.01
+     - 1.583
+     - 0.058 / 0.057
+     - 13.0 / 13.0
+     - 0.983 / 0.983
+     - 2.039 / 2.049
+     - 10.0
    * - slow
-     - 1.557
-     - 0.046 / 0.039
-     - 8.7 / 8.1
-     - 0.989 / 0.989
-     - 3.41 / 3.16
+     - 1.559
+     - 0.042 / 0.042
+     - 8.4 / 8.4
+     - 0.988 / 0.988
+     - 3.214 / 3.235
+     - 21.0
    * - fast
-     - 1.591
-     - 0.078 / 0.068
-     - 20.0 / 18.5
-     - 0.978 / 0.976
-     - 1.40 / 1.30
+     - 1.595
+     - 0.072 / 0.071
+     - 19.0 / 19.0
+     - 0.976 / 0.976
+     - 1.316 / 1.321
+     - 5.3
 
 .. list-table:: The same run, B0 channel
    :header-rows: 1
@@ -317,33 +323,39 @@ The B0 cascode current is 4 uA. With ngspice's default tolerances its least valu
      - SW rise (mV), up / down
      - least current, up / down
      - delay (ns), up / down
+     - direction difference (ps)
    * - tt
-     - 1.545
-     - 0.089 / 0.084
-     - 7.5 / 6.9
-     - 0.992 / 0.992
-     - 2.52 / 2.33
+     - 1.548
+     - 0.086 / 0.086
+     - 7.1 / 7.2
+     - 0.992 / 0.993
+     - 2.369 / 2.378
+     - 8.9
    * - slow
-     - 1.537
-     - 0.072 / 0.066
-     - 4.0 / 3.8
-     - 0.993 / 0.993
-     - 3.70 / 3.41
+     - 1.538
+     - 0.069 / 0.068
+     - 3.9 / 4.0
+     - 0.994 / 0.994
+     - 3.478 / 3.499
+     - 21.0
    * - fast
-     - 1.540
-     - 0.103 / 0.097
-     - 14.0 / 12.4
-     - 0.983 / 0.985
-     - 1.68 / 1.56
+     - 1.544
+     - 0.100 / 0.100
+     - 12.9 / 12.9
+     - 0.983 / 0.984
+     - 1.585 / 1.590
+     - 4.3
 
-lv_vmax_v read 1.267, 1.166 and 1.370 V at tt, slow and fast, in the retimer as in the shifter bench.
+With the retimer of one slave, at commit 948d3bd, the unary delays were 2.18 / 2.01, 3.41 / 3.16 and 1.40 / 1.30 ns at tt, slow and fast, and the B0 delays 2.52 / 2.33, 3.70 / 3.41 and 1.68 / 1.56 ns.
+
+lv_vmax_v read 1.266, 1.155 and 1.374 V at tt, slow and fast, in the retimer as in the shifter bench.
 
 - The gates cross between 39 and 103 mV. The hand deck's threshold with body effect at tt is 1.175 V, so a switch turns off once its gate passes SW - 1.175 V = 0.41 V, four times the highest crossing. The rows on SW and on the cascode current show the same at every corner, since a switch that turned off early would let SW rise.
 - The tightest row is the cascode current at the fast corner, 0.976 for the unary channel falling back to OUTN, 0.026 over the limit.
 - The B0 channel's SW sits 35 mV below the unary channel's at tt and 51 mV at fast, although its switches are scaled with its current. They are 0.375 um fingers against 6 um, and we take the difference to come from the models' width dependence. No run has separated it.
 - The B0 delay is 0.3 ns longer than the unary delay. A likely cause is that its dummies, with source and drain at VDDA, stay inverted up to about 2 V on the gate, so GP and GN carry more charge above the turn-off region than in the unary channel. This was not checked by a run of its own. The matrix bench measures the delay of every channel, and the binary channels' lag there grows in proportion to their dummy width (Skew budget for the matrix, below).
 
-The planted fault ``tests/faults/strong_pullup.patch`` widens and shortens the two series pull-ups of both driver halves to 0.43 / 1.38 um, about twice the strength, in the design file, so LVS still matches. These are the widest and shortest pull-ups that the driver generator draws at the 3.74 um pitch; the first version of the patch took 0.44 um, which stopped fitting when the pitch fell from 3.75 um. The outgoing gate then passes the turn-off region twice as fast. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit 7ade5fb with 0.44 um, the least current fell to 0.933 at the fast corner and the SW rise grew to 70 mV, and on a copy of commit f261fe4 with 0.43 um and the bias cell to 0.937 and 68 mV. It is caught by channel_current.
+The planted fault ``tests/faults/strong_pullup.patch`` first widened and shortened the two series pull-ups of both driver halves to 0.43 / 1.38 um, about twice the strength, in the design file, so LVS still matches. In ``signoff sim signoff/dac8.toml channel`` on a copy of commit f261fe4 the least current fell to 0.937 at the fast corner. The redrawn driver takes pull-ups no shorter than 1.66 um, and 0.43 / 1.66 um alone left the current at 0.959 (a copy of commit 1904598), inside the row. The fault now also halves the hold nmos to 1 um, which lets the outgoing gate leave VSS earlier, and on a copy of commit 1904598 the least current read 0.948 at fast, with the SW rise at 47 mV. It is caught by channel_current, with little to spare.
 
 Direction difference
 --------------------
@@ -407,7 +419,7 @@ Two causes add up. On the schematic the whole difference is the slave latch's: Q
      - -23.0 / -23.1
      - -6.1 / -5.1
 
-On the schematic the two directions now agree within 0.7 ps at every corner. What is left on the extracted cells comes before the driver. QB's wire to the top of the retimer passes slave B on Metal4 and carries 2.44 fF against Q's 1.24 fF, which makes QB 7 ps late at tt, and the shifter adds 4 to 9 ps more in the same sense, which we have not traced. A step to OUTN therefore arrives a little late.
+The channel bench in the sign-off run at commit 1904598, after slave B's clock straps moved apart for the clock buffer's sake (Switch matrix note), gives 10.0, 21.0 and 5.3 ps for the unary channel and 8.9, 21.0 and 4.3 ps for B0 at tt, slow and fast, which puts the second harmonic at -81.1, -74.6 and -86.6 dB. With one slave, the 167, 258 and 105 ps of the unary channel gave -56.6, -52.8 and -60.6 dB. On the schematic the two directions now agree within 0.7 ps at every corner. What is left on the extracted cells comes before the driver. QB's wire to the top of the retimer passes slave B on Metal4 and carries 2.44 fF against Q's 1.24 fF, which makes QB 7 ps late at tt, and the shifter adds 4 to 9 ps more in the same sense, which we have not traced. A step to OUTN therefore arrives a little late.
 
 The planted fault ``tests/faults/slow_qb.patch`` takes the retimer's QB from slave B's second inverter in place of slave A's first, in the schematic and the layout alike, so LVS still matches and QB again comes one inverter after Q. In a copy of commit 11bc71f with the patch, the stage deck on the extracted cells gave a direction difference of 94, 166 and 58 ps at tt, slow and fast, so channel_delay_dir fails at tt and slow.
 

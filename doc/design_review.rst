@@ -218,8 +218,9 @@ Findings on the dac8 plan
      - The channel bench's delay_dir_ps, held at 60 ps or less at tt, slow
        and fast by the row channel_delay_dir, and the planted fault slow_qb,
        which puts one inverter back on QB and is caught by that row. The
-       stage deck on the extracted cells at commit 1ea1caa gives 11, 23 and
-       6 ps at tt, slow and fast.
+       channel bench in ``make signoff`` at commit 1904598 gives 10.0,
+       21.0 and 5.3 ps at tt, slow and fast, and 25.6 ps at most over the
+       nine crossings (commit 4b098ca).
 
 Cases on Release 0.2
 --------------------

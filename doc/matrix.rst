@@ -51,22 +51,24 @@ The buffer (``pocketarray/cells/clock_buffer.py``, ``templates/clock_buffer.spic
      - one finger each
    * - splitting inverter
      - 0.55
-     - 1.25
+     - 1.4
      - one finger each
    * - pass gate
      - 0.55
-     - 1.0
+     - 1.1
      - one finger each
    * - pre-driver, each branch
      - 1.0
      - 3.0
      - nmos one finger, pmos two
    * - driver, each branch
-     - 2.85
-     - 8.5
+     - 4.0
+     - 10.375
      - nmos two fingers, pmos five
 
-The layout is a stack of rows between rails at the heights of the channel's own: the VSS rail at the bottom, the lower VDDD rail between the two clock lines, and the upper VDDD rail of the level shifter. The two driver pmos rows sit on both sides of the lower VDDD rail, right under the clock lines, and their drains go straight up and down to them. The pre-driver and input pmos sit below the upper VDDD rail, the splitting and pass gate pmos above it, and every nmos row above the well, around a VSS rail of the buffer's own. The input inverter's pmos shares a strip with the pre-driver pmos and the three front-end nmos share one strip, so those devices have one finger width each, which the generator holds. Every net but VDDD runs on a Metal4 trunk of its own, nine in all at a pitch of 410 nm, reached from each pin by a Metal3 or Metal2 jog. A few neighbours of the B0 channel set the buffer's edges: above the driver pmos its well keeps 250 nm from the left edge for the level shifter's cascodes and taps, and the driver nmos keep 310 nm from the edge, where the shifter's VDDA well begins.
+The layout is a stack of rows between rails at the heights of the channel's own: the VSS rail at the bottom, the lower VDDD rail between the two clock lines, and the upper VDDD rail, which is slave B's rail at the top of the retimer. The two driver pmos rows sit on both sides of the lower VDDD rail, right under the clock lines, and their drains go straight up and down to them. The pre-driver and input pmos sit below the upper VDDD rail, the splitting and pass gate pmos above it, and every nmos row above the well, around a VSS rail of the buffer's own. The input inverter's pmos shares a strip with the pre-driver pmos and the three front-end nmos share one strip, so those devices have one finger width each, which the generator holds. Every net but VDDD runs on a Metal4 trunk of its own, nine in all at a pitch of 410 nm, reached from each pin by a Metal3 or Metal2 jog. A few neighbours of the B0 channel set the buffer's edges: above the driver pmos its well keeps 250 nm from the left edge for the level shifter's cascodes and taps, except beside slave B's VDDD well, where the inset is filled to leave no notch, and the driver nmos keep 310 nm from the edge where the shifter's VDDA well begins. The buffer's substrate tap sits on its middle VSS rail, so the CK driver pmos reach down beside the bottom VSS rail, and the lower well keeps 240 nm from the neighbour's ties beside the bottom and middle VSS rails (NW.f).
+
+The third latch of every retimer doubled the clock load, from 2.05 to about 3.9 fF of wiring per retimer on each line and from 0.77 to 1.30 fF between CLK and CLKB, plus a third more gates. The driver pmos grew from 8.5 to 10.375 um, the most that the plan takes, the driver nmos from 2.85 to 4.0 um, and the splitting inverter's and pass gate's pmos a little, to bring the two branches' crossings together again. The buffer is 16.79 um tall.
 
 Timing
 ~~~~~~
@@ -97,7 +99,7 @@ The clock testbench (``benches/clock.sp``) drives the buffer with an ideal CLK o
      - 39 to 49
      - 1.440
 
-.. list-table:: On the extracted buffer and retimers: the same command without ``--schematic``
+.. list-table:: On the extracted buffer and retimers of two slaves: the same command without ``--schematic``, in ``make signoff`` at commit 1904598
    :header-rows: 1
 
    * - corner
@@ -106,22 +108,24 @@ The clock testbench (``benches/clock.sp``) drives the buffer with an ideal CLK o
      - edges (ps)
      - lv_vmax (V)
    * - tt
-     - 294.3 / 280.5
-     - -0.2 / -3.6
-     - 98 to 107
-     - 1.257
+     - 312.4 / 298.5
+     - -3.0 / -0.6
+     - 122 to 125
+     - 1.261
    * - slow
-     - 463.4 / 441.5
-     - +7.1 / -6.2
-     - 148 to 166
-     - 1.145
+     - 491.3 / 468.8
+     - +1.9 / -1.2
+     - 185 to 192
+     - 1.144
    * - fast
-     - 200.1 / 189.7
-     - +1.6 / -6.0
-     - 66 to 74
-     - 1.378
+     - 212.4 / 202.0
+     - -0.3 / -4.1
+     - 82 to 88
+     - 1.379
 
-A positive skew means CKB crosses after CK. The schematic retimers carry no wiring, so the buffer sees about half its real load there, its edges are faster and the two branches part by up to 15 ps. The buffer was sized for the extracted load, in which the lines add about 45 fF each: there CK and CKB cross within 7.1 ps of each other at every corner and within 3.6 ps at tt, with edges of about 100 ps at tt. The channel benches use ideal 100 ps clock edges, and the retimer launches on the falling edge of CK, which arrives 281 ps after the falling edge of CLK at tt.
+With the retimers of one slave, at commit 3190228 and the earlier sizes, the same bench gave skews of -0.2 / -3.6, +7.1 / -6.2 and +1.6 / -6.0 ps and edges of 98 to 107, 148 to 166 and 66 to 74 ps at tt, slow and fast. The schematic figures above are of that commit too. The slowest edge, 192 ps at slow, leaves 8 ps against its row.
+
+A positive skew means CKB crosses after CK. The schematic retimers carry no wiring, so the buffer sees about half its real load there, its edges are faster and the two branches part by up to 15 ps. The buffer was sized for the extracted load: CK and CKB cross within 4.1 ps of each other at every corner, with edges of about 125 ps at tt. The channel benches use ideal 100 ps clock edges, and the retimer launches on the falling edge of CK, which arrives 299 ps after the falling edge of CLK at tt.
 
 The largest thin-oxide voltage is 1.44 V on the schematic at the fast corner, where VDDD is 1.32 V. The post script finds it between drain and gate of a master latch's feedback nmos at a clock edge, 0.12 V more than VDDD, which the fastest edges of the clock lines couple in.
 
@@ -130,8 +134,8 @@ Supplies
 
 The channels leave each supply in pieces that meet only along the row (Channel note, Layout). The matrix joins them at the row's right end:
 
-- VDDD: the buffer carries rails at the heights of both VDDD pieces of the channel, the retimer's and the level shifter's, and joins them on a Metal2 strap along its left edge. A second strap takes VDDD from the upper rail to the gate of the pass nmos.
-- VSS: the retimer's and shifter's VSS piece meets the buffer's bottom rail. The driver's VSS rail runs on over the buffer column, and a via stack takes it to the buffer's VSS trunk on Metal4, which reaches the buffer's own VSS rails.
+- VDDD: the buffer carries rails at the heights of both VDDD pieces of the channel, the retimer's lower rail and slave B's rail, which each channel links to the level shifter's on Metal4, and joins them on a Metal2 strap along its left edge. A second strap takes VDDD from the upper rail to the gate of the pass nmos.
+- VSS: the retimer's VSS rails, which each channel links to the level shifter's on Metal4, meet the buffer's bottom rail. The driver's VSS rail runs on over the buffer column, and a via stack takes it to the buffer's VSS trunk on Metal4, which reaches the buffer's own VSS rails.
 - VDDA: the shifter's, the driver's and the switch pair's VDDA rails run on over the buffer column and meet on a Metal2 strap 0.71 um wide, with two Via1 cuts on each rail.
 
 Outputs and shielding
@@ -139,14 +143,14 @@ Outputs and shielding
 
 OUTP and OUTN stay on the switch pairs' 1 um Metal3 lines, which the matrix runs on over the buffer column to the ports at the right edge, with no via. The plan's current-density figures (Layout technique) ask at least 0.51 um on Metal2 to Metal5 and three cuts at every via for 1.02 mA, and the generator refuses a line narrower than 0.51 um.
 
-The clock nets keep far from the outputs. In each channel the CK and CKB lines run at 2.6 to 3.8 um and OUTN and OUTP at 30.6 to 32.8 um, with the level shifter's and driver's VSS and VDDA rails between them. In the buffer column the CK and CKB trunks end at 14.4 um, and the driver's VSS rail crosses the column at 17.3 um, below the outputs. ``signoff run`` of the extraction at commit 3190228 writes no capacitor between CK or CKB and OUTP or OUTN, so the coupling is below what Magic extracts. The same netlist gives CK 45.3 fF and CKB 47.0 fF of wiring capacitance in all, and 24.7 fF between OUTP and OUTN. The extraction takes about 3 s for 802 devices: the 752 devices of the schematic, with the level shifters' input devices and the buffer's wide devices as the fingers that LVS merges.
+The clock nets keep far from the outputs. In each channel the CK and CKB lines run at 2.6 to 3.8 um, their Metal4 straps to slave B up to 9.4 um, and OUTN and OUTP at 34.3 to 36.5 um, with the level shifter's and driver's VSS and VDDA rails between them. At commit 3190228, with the retimer of one slave, the CK and CKB trunks of the buffer column ended at 14.4 um, and the driver's VSS rail crossed the column at 17.3 um, below the outputs. ``signoff run`` of the extraction at that commit writes no capacitor between CK or CKB and OUTP or OUTN, so the coupling is below what Magic extracts. The same netlist gives CK 45.3 fF and CKB 47.0 fF of wiring capacitance in all, and 24.7 fF between OUTP and OUTN. The extraction takes about 3 s for 802 devices: the 752 devices of the schematic, with the level shifters' input devices and the buffer's wide devices as the fingers that LVS merges.
 
 Matrix testbench
 ----------------
 
 The matrix testbench (``benches/matrix.sp``) runs the extracted dac8_matrix as it will sit in the core, with the array replaced by ideal currents. Each SW node takes an ideal source of n units of 4 uA and the drain capacitance of n unit cells (1.3 fF each), OUTP and OUTN are each loaded by rload and cload, CLK is ideal with 100 ps edges at fclk, and one D line feeds all 19 channels. Every channel therefore moves its current to OUTP on the third falling CLK edge and back to OUTN on the fourth, through the real clock buffer and the real CK and CKB lines. The bench prints the delay of every channel from the falling CLK edge to the crossing of its switch gates in each direction (delay_ns_NET_up and delay_ns_NET_down), and the spread of those delays over the 19 channels. Two post scripts add lv_vmax_v and skew_sfdr_db, the spur that the delays put beside the tone of the dynamic bench (Channel note, Skew budget for the matrix). Rows of our own hold skew_sfdr_db at 60 dBc or more and lv_vmax_v at 1.5 V or less at tt, slow and fast.
 
-.. list-table:: ``signoff sim signoff/dac8.toml matrix --corner CORNER`` at commit 3190228, up / down
+.. list-table:: The matrix bench in ``make signoff`` at commit 1904598, up / down
    :header-rows: 1
 
    * - corner
@@ -157,66 +161,68 @@ The matrix testbench (``benches/matrix.sp``) runs the extracted dac8_matrix as i
      - skew_sfdr_db (dBc)
      - lv_vmax_v (V)
    * - tt
-     - 2.526 / 2.351
-     - 26 / 29
-     - 164, 259, 308, 318 / 152, 238, 283, 291
-     - 342 / 311
-     - 68.5 / 69.2
-     - 1.256
+     - 2.415 / 2.428
+     - 31 / 35
+     - 151, 245, 293, 300 / 160, 247, 292, 301
+     - 328 / 325
+     - 69.0 / 68.8
+     - 1.258
    * - slow
-     - 4.000 / 3.728
-     - 49 / 42
-     - 130, 205, 241, 231 / 108, 169, 201, 190
-     - 286 / 233
-     - 70.4 / 72.1
-     - 1.145
+     - 3.837 / 3.865
+     - 58 / 51
+     - 110, 180, 213, 198 / 121, 185, 218, 205
+     - 267 / 257
+     - 71.6 / 71.3
+     - 1.141
    * - fast
-     - 1.625 / 1.511
-     - 15 / 18
-     - 137, 215, 255, 267 / 128, 200, 237, 248
-     - 280 / 260
-     - 70.1 / 70.7
-     - 1.377
+     - 1.550 / 1.558
+     - 17 / 22
+     - 128, 205, 244, 254 / 134, 206, 243, 255
+     - 270 / 270
+     - 70.6 / 70.4
+     - 1.379
 
-The clock reaches every channel at one time. The 15 unary channels agree within 1 ps but for U1 at the left end of the row, whose gate nodes lack a neighbour on one side and cross 26 ps earlier at tt. The spread of all 19 comes from the binary channels, which cross up to 318 ps after the unary ones. That lag grows with the width of each binary switch pair's dummy fingers (Channel note, Skew budget for the matrix) and is no property of the clock. The binary channels carry few units, so the largest spur stays at 68.5 dBc, 8.5 dB inside the row. The unary channels also cross 175, 272 and 114 ps later up than down at tt, slow and fast. That difference between directions is the subject of the next change to the channel (Design review, R12), and it adds no skew between channels.
+The clock reaches every channel at one time. U2 to U15 agree within 1 ps (up) and 9 ps (down), and U1 at the left end of the row, whose gate nodes lack a neighbour on one side, crosses 31 ps earlier at tt. The spread of all 19 comes from the binary channels, which cross up to 301 ps after the unary ones at tt. That lag grows with the width of each binary switch pair's dummy fingers (Channel note, Skew budget for the matrix) and is no property of the clock. The binary channels carry few units, so the largest spur stays at 68.8 dBc, 8.8 dB inside the row. The unary channels' steps to OUTP and to OUTN now differ by 13, 28 and 8 ps at tt, slow and fast, against 175, 272 and 114 ps with the retimer of one slave (Channel note, Direction difference).
 
 The sign-off extraction carries wiring capacitance and no wire resistance, so every channel sees one CK node. A second run at tt on an extraction with wire resistance (``parasitics = "rc"`` for dac8_matrix in a scratch copy of ``signoff/dac8.toml``, 5,847 resistors, 20 minutes against 4 for the sign-off netlist) put the unary delays 70 ps (up) and 53 ps (down) later, spread U2 to U15 over 6.4 and 6.9 ps in place of under 1 and 8.5 ps, and read 69.07 dBc against 68.48. The resistance of the lines moves the row by 0.6 dB, and in the safe direction, so the bench runs on the faster netlist.
 
 Crossings
 ~~~~~~~~~
 
-``signoff sim signoff/crossings.toml matrix`` and ``signoff sim signoff/crossings.toml clock`` at commit 3190228 ran both benches at the nine crossings that the ranges of the specification allow (architecture, Specification). The matrix rows hold at every crossing: skew_sfdr_db lies between 67.31 dBc (sf, where B0 lags the unary channels by 363 ps) and 71.87 dBc (ss at -40 C), and lv_vmax_v between 1.133 and 1.377 V. The clock bench's edges stay under 166 ps and its lv_vmax_v under 1.378 V, but its skew row of 10 ps misses at six crossings:
+``signoff sim signoff/crossings.toml matrix`` and ``signoff sim signoff/crossings.toml clock`` at commit 3190228 ran both benches at the nine crossings that the ranges of the specification allow (architecture, Specification). The matrix rows hold at every crossing: skew_sfdr_db lies between 67.31 dBc (sf, where B0 lags the unary channels by 363 ps) and 71.87 dBc (ss at -40 C), and lv_vmax_v between 1.133 and 1.377 V. The clock bench's edges stayed under 166 ps and its lv_vmax_v under 1.378 V, but its skew row of 10 ps missed at six crossings.
 
-.. list-table:: CKB's crossing against CK's, at the rising / falling edge of CLK (ps)
+With the retimers of two slaves and the resized buffer, ``signoff sim signoff/crossings.toml clock`` at commit 1904598 gave the skews below. The edges stay under 192 ps and lv_vmax_v under 1.380 V, and the skew row misses at four crossings, by up to 21.2 ps at sf (at six, by up to 23.0 ps, before the change).
+
+.. list-table:: CKB's crossing against CK's, at the rising / falling edge of CLK (ps), commit 1904598
    :header-rows: 1
 
    * - crossing
      - skew
    * - tt
-     - -0.2 / -3.6
+     - -3.0 / -0.6
    * - ss_bcs (the slow corner)
-     - +7.1 / -6.2
+     - +1.9 / -1.2
    * - ff_wcs (the fast corner)
-     - +1.6 / -6.0
+     - -0.3 / -4.1
    * - ss_cold
-     - +17.8 / -0.6
+     - +13.8 / +2.9
    * - ss_cold_split
-     - +17.8 / -0.6
+     - +13.8 / +2.9
    * - ff_hot_low
-     - +6.7 / -11.7
+     - +3.6 / -8.7
    * - ff_hot_split
-     - -0.1 / -10.7
+     - -2.6 / -8.7
    * - sf
-     - +17.1 / -23.0
+     - +14.2 / -21.2
    * - fs
-     - -17.6 / +13.6
+     - -20.3 / +17.5
 
 The CK branch ends in an inverter chain, the CKB branch starts with a pass gate, and at the mixed corners one branch's pull-up races the other's pull-down. The skew is common to all 19 retimers, so it shifts every channel together, and the matrix bench at the same crossings shows the unary channels launched within 1 ps of each other and every channel switching in both directions. The miss is listed under Known limits below.
 
 Size
 ----
 
-.. list-table:: Printed by the build at commit 3190228
+.. list-table:: Printed by the build at commit 1904598
    :header-rows: 1
 
    * - cell
@@ -224,20 +230,20 @@ Size
      - height (um)
    * - clock_buffer
      - 3.740
-     - 15.110
+     - 16.790
    * - dac8_matrix
      - 74.800
-     - 45.605
+     - 49.275
 
-clock_buffer and dac8_matrix are clean in DRC, LVS and extraction in ``signoff run --only drc,lvs,pex`` on a configuration of those two cells at commit 3190228, and in every CI run since. The timing figures above are those of ``signoff sim`` at each corner at the same commit.
+clock_buffer and dac8_matrix are clean in DRC, LVS and extraction in ``make signoff`` at commit 1904598.
 
 Known limits
 ------------
 
 - The matrix is 74.8 um wide, 3.62 um wider than dac8_array, because the buffer stands beside 19 channels that already fill the array's width. The core's bounding box grows by that strip.
 - The skew depends on the load. The sizes fit the extracted retimers, and the schematic retimers part the branches by up to 15 ps.
-- The clock_skew row of 10 ps misses at six of the nine crossings, by up to 23.0 ps at sf (Crossings above). The specification's corners tt, slow and fast meet it. Weak cross-coupled inverters between CK and CKB would pull the two crossings together, and the buffer column has no room left for them. The miss moves every channel alike and no row of the matrix bench fails with it.
+- The clock_skew row of 10 ps misses at four of the nine crossings, by up to 21.2 ps at sf (Crossings above). The specification's corners tt, slow and fast meet it. Weak cross-coupled inverters between CK and CKB would pull the two crossings together, and the buffer column has no room left for them. The miss moves every channel alike and no row of the matrix bench fails with it.
 - The buffer's jogs and trunk heights are placed by hand for the committed sizes. The generator refuses sizes past its row limits, but other sizes within them can still need a jog moved, which DRC shows. The buffer also takes only the committed channel pitch of 3.74 um and the channel's rail heights. A narrower array or a level shifter of another height stops its build, so the planted faults missing_ring and halved_cascode, which change those, build only the cells that their checks read.
-- The buffer's VSS rail between its nmos rows carries no substrate tap. Its nmos rely on the tap under the bottom rail, 14.6 um away at most, within the 20 um of LU.b.
+- The buffer's substrate tap sits on its VSS rail between the nmos rows, and the bottom VSS rail of the column carries none, so the driver pmos can reach down beside it. The lower well comes to 355 nm from the buffer's bottom edge, inside the 900 nm that the column cells keep, so a cell placed under the matrix must keep its own distance from it.
 - The driver's VSS piece reaches the buffer's trunk through single cuts, rated 0.4 mA each, against the drivers' switching current, which was not measured.
 - Antenna rules are not run by signoff.
