@@ -72,7 +72,7 @@ foreach ch unary b0
       set dir = down
       let t0 = clk4
     end
-    foreach node q qb out outb
+    foreach node q qb
       meas tran t_$node when v(x{$ch}.$node)=hd td=$&t0
     end
     meas tran t_out when v(x{$ch}.out)=ha td=$&t0

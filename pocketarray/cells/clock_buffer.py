@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from klayout import db as kdb
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin as LayoutPin
 
@@ -9,7 +10,7 @@ from ..design import BUILD, DesignError, lengths_nm, um_text
 from ..primitives import tap_strip
 from ..tech.sg13g2.devices import device_name
 from ..tech.sg13g2.draw import add_pin, rect
-from ..tech.sg13g2.layers import pin as pin_layer
+from ..tech.sg13g2.layers import NUMBERS, pin as pin_layer
 from ..tech.sg13g2.technology import RESOLUTION, VIA_SIZE, placement_grid
 
 NAME = "clock_buffer"
@@ -158,8 +159,6 @@ def frame(build=BUILD, name="channel_unary"):
     if not vss or len(vddd) < 2 or not vdda:
         raise ClockBufferError(f"{name} needs a VSS rail, two VDDD rails and a VDDA rail on Metal1, "
                                f"not {len(vss)}, {len(vddd)} and {len(vdda)}")
-    from klayout import db as kdb
-    from ..tech.sg13g2.layers import NUMBERS
     wells = kdb.Region(cell.begin_shapes_rec(layout.layer(NUMBERS["NWell"], 0))).merged()
     edge_wells = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in wells.each()) if box.right == pitch)
     if len(vss) < 2:
@@ -553,8 +552,6 @@ def wiring(p, table=None):
 def extra(section, build=BUILD):
     """Wiring drawn with klayout.db after export: each net's pieces on a layer are merged and their
     gaps under the least space filled, which laygo2's rectangles cannot express."""
-    from klayout import db as kdb
-    from ..tech.sg13g2.layers import NUMBERS
 
     def draw(layout, cell):
         sketch = wiring(plan(section, frame(build)))

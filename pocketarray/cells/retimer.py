@@ -122,11 +122,12 @@ def generate(section, templates, name=NAME, pitch=None):
     link_y = base + (rail_bottom + rail_top) // 2
     for level in (1, 2, 3):
         via(design, level, LINK_VDDD_X, link_y, below=None, above=None)
+    across, along = LINK_LANDING
     for metal in ("Metal2", "Metal3"):
-        rect(design, metal, LINK_VDDD_X - STACK_LENGTH // 2, link_y - LANDING_HALF, LINK_VDDD_X + STACK_LENGTH // 2,
-             link_y + LANDING_HALF)
-    rect(design, "Metal4", LINK_VDDD_X - WIRE_HALF, link_y - LANDING_HALF - LINK_EXTRA, LINK_VDDD_X + WIRE_HALF, top)
-    design.append(Pin(xy=np.array([[LINK_VDDD_X - WIRE_HALF, top - PIN_LENGTH], [LINK_VDDD_X + WIRE_HALF, top]]),
+        rect(design, metal, LINK_VDDD_X - along // 2, link_y - across // 2, LINK_VDDD_X + along // 2,
+             link_y + across // 2)
+    rect(design, "Metal4", LINK_VDDD_X - LINK_HALF, link_y - across // 2 - LINK_EXTRA, LINK_VDDD_X + LINK_HALF, top)
+    design.append(Pin(xy=np.array([[LINK_VDDD_X - LINK_HALF, top - PIN_LENGTH], [LINK_VDDD_X + LINK_HALF, top]]),
                       layer=pin("Metal4"), netname="VDDD", name="VDDD_link"))
 
     # The shifter's VSS rail faces slave B's VDDD rail, so it is reached on Metal4 from the middle VSS
@@ -142,8 +143,8 @@ def generate(section, templates, name=NAME, pitch=None):
     turn = top - WIRE_HALF - TOP_CLEAR - WIRE_HALF
     rect(design, "Metal4", strap - WIRE_HALF, middle - LANDING_HALF, strap + WIRE_HALF, turn + WIRE_HALF)
     rect(design, "Metal4", strap - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, turn + WIRE_HALF)
-    rect(design, "Metal4", centre - WIRE_HALF, turn - WIRE_HALF, centre + WIRE_HALF, top)
-    design.append(Pin(xy=np.array([[centre - WIRE_HALF, turn - WIRE_HALF], [centre + WIRE_HALF, top]]),
+    rect(design, "Metal4", centre - LINK_HALF, turn - WIRE_HALF, centre + LINK_HALF, top)
+    design.append(Pin(xy=np.array([[centre - LINK_HALF, turn - WIRE_HALF], [centre + LINK_HALF, top]]),
                       layer=pin("Metal4"), netname="VSS", name="VSS_link"))
 
     # The master's VSS rail meets the middle one on a Metal2 strap between the QB and Q wires.
