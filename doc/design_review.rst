@@ -221,6 +221,12 @@ Findings on the dac8 plan
        channel bench in ``make signoff`` at commit 1904598 gives 10.0,
        21.0 and 5.3 ps at tt, slow and fast, and 25.6 ps at most over the
        nine crossings (commit 4b098ca).
+   * - R13
+     - No note said when the T and B lines may change, so a register
+       on the falling edge of CLK could drive them.
+     - Minor
+     - The Switch matrix note, Ports, gives the launch edge.
+     - None, a change to the notes.
 
 Cases on Release 0.2
 --------------------

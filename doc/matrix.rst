@@ -33,6 +33,8 @@ Ports
      - Metal1 rails, labelled over the buffer column
      - supplies, each one net in the matrix
 
+The retimers take T0 to T14 and B3 to B0 at the falling edge of CK, which follows the falling edge of CLK by 202 ps at the fast corner and by 469 ps at the slow corner (Timing), so the lines must be launched from the rising edge of CLK. A register clocked on the falling edge of CLK that drives a line directly can change it before CK falls. That edge then takes the new bit a period ahead of lines that pass through more gates, or a bit is lost, and the switches show wrong codes.
+
 Clock buffer
 ------------
 
