@@ -127,7 +127,7 @@ The clock testbench (``benches/clock.sp``) drives the buffer with an ideal CLK o
 
 With the retimers of one slave, at commit 3190228 and the earlier sizes, the same bench gave skews of -0.2 / -3.6, +7.1 / -6.2 and +1.6 / -6.0 ps and edges of 98 to 107, 148 to 166 and 66 to 74 ps at tt, slow and fast. The schematic figures above are of that commit too. The slowest edge, 192 ps at slow, leaves 8 ps against its row.
 
-A positive skew means CKB crosses after CK. The schematic retimers carry no wiring, so the buffer sees about half its real load there, its edges are faster and the two branches part by up to 15 ps. The buffer was sized for the extracted load: CK and CKB cross within 4.1 ps of each other at every corner, with edges of about 125 ps at tt. The channel benches use ideal 100 ps clock edges, and the retimer launches on the falling edge of CK, which arrives 299 ps after the falling edge of CLK at tt.
+A positive skew means CKB crosses after CK. The schematic retimers carry no wiring, so the buffer sees about half its real load there, its edges are faster and the two branches part by up to 15 ps. The buffer was sized for the extracted load: CK and CKB cross within 4.1 ps of each other at every corner, with edges of about 125 ps at tt. The channel benches drive the retimer's clock with ideal 100 ps edges, so the buffer's delay is not in their figures.
 
 The largest thin-oxide voltage is 1.44 V on the schematic at the fast corner, where VDDD is 1.32 V. The post script finds it between drain and gate of a master latch's feedback nmos at a clock edge, 0.12 V more than VDDD, which the fastest edges of the clock lines couple in.
 
